@@ -1,0 +1,125 @@
+dacdrv settling on the C9 and C8 plates
+
+* supplies and reference
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vlogic vdd_logic 0 {vdd}
+Vbank vdd_bank 0 {vdd}
+Vref vref_source 0 {vref}
+Rref vref_source vref 2
+Cref vref 0 100n
+
+* controller edges through kit buffers, C9 up and down, C8 up and down, then the exchange
+Ven en_source 0 PWL(0 0 10n 0 11n {vdd})
+Vrst rst_source 0 PWL(0 {vdd} 90n {vdd} 91n 0)
+Vaz az_source 0 PWL(0 {vdd} 240n {vdd} 241n 0)
+Vd9 d9_source 0 PWL(0 0 1000n 0 1001n {vdd} 2000n {vdd} 2001n 0 4000n 0 4001n {vdd} 5000n {vdd} 5001n 0)
+Vd8 d8_source 0 PWL(0 0 3000n 0 3001n {vdd} 4000n {vdd} 4001n 0 5000n 0 5001n {vdd})
+Vlower lower_source 0 PWL(0 0 5000n 0 5001n {vdd})
+Vlow low_source 0 0
+Vhigh high_source 0 {vdd}
+Xen en_source vss vss vdd_logic vdd_logic en sky130_fd_sc_hd__buf_4
+Xrst rst_source vss vss vdd_logic vdd_logic rst sky130_fd_sc_hd__buf_2
+Xaz az_source vss vss vdd_logic vdd_logic az sky130_fd_sc_hd__buf_2
+Xd9 d9_source vss vss vdd_logic vdd_logic d9 sky130_fd_sc_hd__buf_2
+Xd8 d8_source vss vss vdd_logic vdd_logic d8 sky130_fd_sc_hd__buf_2
+Xlower lower_source vss vss vdd_logic vdd_logic lower sky130_fd_sc_hd__buf_4
+Xlow low_source vss vss vdd_logic vdd_logic low sky130_fd_sc_hd__buf_2
+Xhigh high_source vss vss vdd_logic vdd_logic high sky130_fd_sc_hd__buf_2
+
+* driver bank at the sizes core uses, on its own supply
+Xdrv_b9 d9 en b9 vref vdd_bank vss dacdrv size=8
+Xdrv_b8 d8 en b8 vref vdd_bank vss dacdrv size=4
+Xdrv_b7 lower en b7 vref vdd_bank vss dacdrv size=2
+Xdrv_b6 lower en b6 vref vdd_bank vss dacdrv size=1
+Xdrv_b5 lower en b5 vref vdd_bank vss dacdrv size=1
+Xdrv_b4 lower en b4 vref vdd_bank vss dacdrv size=1
+Xdrv_b3 lower en b3 vref vdd_bank vss dacdrv size=1
+Xdrv_b2 lower en b2 vref vdd_bank vss dacdrv size=1
+Xdrv_b1 lower en b1 vref vdd_bank vss dacdrv size=1
+Xdrv_b0 lower en b0 vref vdd_bank vss dacdrv size=1
+Xdrv_bd lower en bd vref vdd_bank vss dacdrv size=1
+
+* trim switches at mid-scale, only the 64-unit element enabled
+Xtrim9_6 b9 t9_6 high vdd_bank vss trimsw
+Xtrim9_5 b9 t9_5 low vdd_bank vss trimsw
+Xtrim9_4 b9 t9_4 low vdd_bank vss trimsw
+Xtrim9_3 b9 t9_3 low vdd_bank vss trimsw
+Xtrim9_2 b9 t9_2 low vdd_bank vss trimsw
+Xtrim9_1 b9 t9_1 low vdd_bank vss trimsw
+Xtrim9_0 b9 t9_0 low vdd_bank vss trimsw
+Xtrim8_6 b8 t8_6 high vdd_bank vss trimsw
+Xtrim8_5 b8 t8_5 low vdd_bank vss trimsw
+Xtrim8_4 b8 t8_4 low vdd_bank vss trimsw
+Xtrim8_3 b8 t8_3 low vdd_bank vss trimsw
+Xtrim8_2 b8 t8_2 low vdd_bank vss trimsw
+Xtrim8_1 b8 t8_1 low vdd_bank vss trimsw
+Xtrim8_0 b8 t8_0 low vdd_bank vss trimsw
+Xtrim7_6 b7 t7_6 high vdd_bank vss trimsw
+Xtrim7_5 b7 t7_5 low vdd_bank vss trimsw
+Xtrim7_4 b7 t7_4 low vdd_bank vss trimsw
+Xtrim7_3 b7 t7_3 low vdd_bank vss trimsw
+Xtrim7_2 b7 t7_2 low vdd_bank vss trimsw
+Xtrim7_1 b7 t7_1 low vdd_bank vss trimsw
+Xtrim7_0 b7 t7_0 low vdd_bank vss trimsw
+Xtrim6_6 b6 t6_6 high vdd_bank vss trimsw
+Xtrim6_5 b6 t6_5 low vdd_bank vss trimsw
+Xtrim6_4 b6 t6_4 low vdd_bank vss trimsw
+Xtrim6_3 b6 t6_3 low vdd_bank vss trimsw
+Xtrim6_2 b6 t6_2 low vdd_bank vss trimsw
+Xtrim6_1 b6 t6_1 low vdd_bank vss trimsw
+Xtrim6_0 b6 t6_0 low vdd_bank vss trimsw
+Xtrim5_6 b5 t5_6 high vdd_bank vss trimsw
+Xtrim5_5 b5 t5_5 low vdd_bank vss trimsw
+Xtrim5_4 b5 t5_4 low vdd_bank vss trimsw
+Xtrim5_3 b5 t5_3 low vdd_bank vss trimsw
+Xtrim5_2 b5 t5_2 low vdd_bank vss trimsw
+Xtrim5_1 b5 t5_1 low vdd_bank vss trimsw
+Xtrim5_0 b5 t5_0 low vdd_bank vss trimsw
+
+* dac, and the preamp on top
+Xdac top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd
++ t9_6 t9_5 t9_4 t9_3 t9_2 t9_1 t9_0 t8_6 t8_5 t8_4 t8_3 t8_2 t8_1 t8_0
++ t7_6 t7_5 t7_4 t7_3 t7_2 t7_1 t7_0 t6_6 t6_5 t6_4 t6_3 t6_2 t6_1 t6_0
++ t5_6 t5_5 t5_4 t5_3 t5_2 t5_1 t5_0
++ vss cdac
+Xpreamp top vref rst az outp outn ibias vdd vss preamp
+Xbias ibias vdd vss bias
+
+.options reltol=1e-5 vntol=1e-7 abstol=1e-13
+.save v(b9) v(b8) v(top) i(vbank) i(vref)
+
+.control
+tran 0.1n 6000n 0 0.5n
+
+* error 156 ns after each controller edge against the level 880 ns after it
+meas tran c9_up_at find v(b9) at=1156.5n
+meas tran c9_up_end find v(b9) at=1880.5n
+let c9_up_mv = abs(c9_up_at - c9_up_end) * 1e3
+meas tran c9_down_at find v(b9) at=2156.5n
+meas tran c9_down_end find v(b9) at=2880.5n
+let c9_down_mv = abs(c9_down_at - c9_down_end) * 1e3
+meas tran c8_up_at find v(b8) at=3156.5n
+meas tran c8_up_end find v(b8) at=3880.5n
+let c8_up_mv = abs(c8_up_at - c8_up_end) * 1e3
+meas tran c8_down_at find v(b8) at=4156.5n
+meas tran c8_down_end find v(b8) at=4880.5n
+let c8_down_mv = abs(c8_down_at - c8_down_end) * 1e3
+* C9 falls while every lower plate rises, as in a calibration exchange, reported beside the budget
+meas tran exchange_at find v(b9) at=5156.5n
+meas tran exchange_end find v(b9) at=5880.5n
+let exchange_mv = abs(exchange_at - exchange_end) * 1e3
+let settle_error_mv = max(max(c9_up_mv, c9_down_mv), max(c8_up_mv, c8_down_mv))
+print c9_up_mv c9_down_mv c8_up_mv c8_down_mv settle_error_mv exchange_mv
+
+* charge drawn from the reference by the C9 step, recovery of the 100 nF included
+meas tran ref_c9 integ i(vref) from=1000n to=2000n
+let ref_charge_c9_pc = -ref_c9 * 1e12
+print ref_charge_c9_pc
+
+* driver bank and trim switch supply
+meas tran idd avg i(vbank) from=0 to=6000n
+let idd_ua = -idd * 1e6
+print idd_ua
+.endc
+.end

@@ -1,0 +1,150 @@
+Design review
+=============
+
+The plan of cupcal was checked before design work by working concrete cases
+through it: headroom, range, stability and start-up at the worst corner with
+real loads, the controller's sequences, and the CPU time of the longest run.
+Each fault found is listed below with the change made to the plan and the test
+or run that covers it. Numbers are estimates from that check, to be confirmed
+by the runs named. Where the covering test is not built yet, the table names
+the part of the work that brings it, and signoff/pending holds the item.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With az falling at f4 and the bottom plates tracking until r5, the
+       sample is really taken at f4 and the preamp auto-zeroes with 56 to
+       70 mV across its input at a full-scale 100 kHz slope. Its gain there
+       drops to a third, so the StrongARM offset referred to the input moves
+       with the slope, and SNDR falls to 52 to 58 dB at ss_cold.
+     - serious
+     - rst falls at r4 and trk falls at least 2 ns later through an inverter
+       chain in boot, so the sample is the trk fall and the preamp sees
+       16 mV or less when az falls at f4. The reference input of the preamp
+       sits on vref, with no hold node.
+     - core ramp bench at ss_cold, vin at 0.377 V/us, preamp input at the az
+       fall (make target core-ramp); a recorded transistor run with a
+       full-scale 99.9 kHz sine (later, with the model).
+   * - R2
+     - At vin = 0.3 V + 0.3 LSB the MSB trial drives the preamp 287 mV into
+       saturation, and a 25 ns pole leaves 1.0 to 1.5 LSB of memory at the
+       latch at ss_cold. Code 256 reads 255 and DNL reaches 0.7 to 0.9 LSB.
+     - serious
+     - Preamp time constant 16 ns or less at ss_cold (about 30 uA). Clock
+       duty 45 to 55 % on the datasheet. The model takes a recovery term from
+       the preamp bench.
+     - preamp_recovery bench at tt and ss_cold, fired 156 and 141 ns after the
+       step; converter at ss_cold with 0.3 V + 0.5 LSB and 0.9 V - 0.5 LSB
+       (corner work).
+   * - R3
+     - Calibration ended in phase B with en high and rst and az low, with no
+       f15 before the first frame, so the first tracking met driven plates and
+       an unreset top, and valid strobed a code never converted. A valid tied
+       to a change of dout gave one strobe in four conversions at a DC input.
+     - serious
+     - Calibration ends with en low and rst and az high at least half a cycle
+       before the first r0. valid is high for one cycle at each r0 that loads
+       a finished conversion, whatever the code, and never before the first.
+     - controller test in Icarus: code 0 gives exactly four valid pulses with
+       dout checked at each; the converter bench's first code after
+       calibration is within 1 LSB.
+   * - R4
+     - Each pass ends one step low, so a truncating mean of the two words can
+       land 1.5 steps from balance, 0.21 LSB at the high-capacitance corner
+       without noise and 0.28 LSB with noise in about 0.1 % of seeds.
+     - moderate
+     - The stored word is the rounded mean (w1 + w2 + 1) >> 1, which keeps it
+       within one step.
+     - controller test: a sweep of the balance point in 0.05-step increments
+       with a positive and a negative constant error; trim bench worst of 30
+       seeds at each corner.
+   * - R5
+     - A two-phase comparison with 45 uV of noise needs a 45 uA preamp tail.
+       The 20 uA first budgeted gives 55 to 59 uV with the drivers' kT/C.
+     - moderate
+     - The budget is 60 uV, which the rounded mean tolerates, and the preamp
+       grows to about 30 uA for R2 anyway.
+     - preamp_noise bench (.noise at 85 C, integrated and doubled, plus kT/C);
+       the trim bench feeds its own .noise estimate into the search at every
+       corner.
+   * - R6
+     - The StrongARM offset over the preamp gain, first budgeted at 1.5 LSB
+       at 3 sigma, is cancelled in calibration but not in conversion. At
+       +1.5 LSB a 0.6 V sine clips and SNDR drops about 2 dB. CI runs the
+       converter without mismatch, so it would not see this.
+     - moderate
+     - The offset left after auto-zero is budgeted at 0.5 LSB or less at
+       3 sigma, through a larger StrongARM input pair or more preamp gain.
+     - comparator bench offset at a few mismatch samples; a recorded converter
+       run at three mismatch seeds with 0.5, 100.5 and 1023.5 LSB, and the
+       model's SNDR with each seed's offset (with the model).
+   * - R7
+     - An enabled trim transmission gate tracking 0.9 V at ss_cold has both
+       devices below threshold. Its time constant becomes 0.2 to 0.4 us and
+       the 64-unit trims lag 60 to 120 mV at the Nyquist slope.
+     - moderate
+     - trimsw uses low-threshold devices sized for a time constant of 20 ns or
+       less from 0 to 1.2 V at ss_cold.
+     - trimsw_track bench at ss_cold: on-resistance against vin with the
+       64-unit load, and tracking at 0.377 V/us.
+   * - R8
+     - A driver pull-up sized for a 12 ns linear time constant has 0.22 V of
+       overdrive at ss_cold, so it slews for about 107 ns of the 156 ns, and
+       C8 ends 3.6 mV short.
+     - moderate
+     - Low-threshold PMOS pull-up, gated in logic rather than stacked, and a
+       large-signal budget: the plate within 0.25 mV of its level 156 ns after
+       the largest step at ss_cold.
+     - dacdrv_settle bench at ss_cold on the C8 and C9 loads.
+   * - R9
+     - rst_n released during a 20 us vdd ramp, or while vref still charges
+       through 2 ohm and 100 nF, puts arbitrary decisions into the first
+       searches, and cal_done still rises.
+     - moderate
+     - The datasheet requires vdd of 1.71 V or more and a settled vref before
+       rst_n is released, and the controller holds rst and az high for 16
+       cycles before the first comparison.
+     - a recorded power-up run with ramping vdd and vref whose words must
+       match the DC run within one step, and a release at 1.5 V recorded as
+       a known miss (make target, later).
+   * - R10
+     - The synthesised controller, about 4,000 transistors, in the
+       three-corner converter deck would take about two hours a corner.
+     - moderate
+     - Corner runs keep the controller in d_cosim. At tt alone the converter
+       bench also simulates the controller's netlist on the kit's cell
+       transistors over the four conversions.
+     - the converter bench logs its CPU seconds (cpu_s); the netlist run comes
+       with the controller's synthesis.
+   * - R11
+     - The trim bench runs 90 times, and 90 more under its planted fault, which
+       at a minute a run would use most of CI's 30 minutes.
+     - minor
+     - One ngspice process a sample measures the couplings and the comparator
+       together, with the offset found by one slow staircase, budget 40 s a
+       sample.
+     - the trim bench prints its CPU seconds a sample (cpu_s).
+   * - R12
+     - The first planted fault for the model, a starved bootstrap capacitor,
+       barely moves the model once the sample is taken with top floating, and
+       would move only SFDR, a stretch row.
+     - minor
+     - The model's planted fault is C3 drawn one unit short, which moves the
+       model's DNL past its limit.
+     - the planted fault itself, with the model.
+
+Cases worked through without a fault: the top plate stays between 0.62 and
+1.78 V and the reset PMOS stays off at 1.78 V; the 64 mV forward bias at
+1.71 V passes about 10 fA; a full-scale channel step at r0 settles before r4;
+inputs 0.1 V beyond either end clip to 0 or 1023; the trim step of 0.112 to
+0.139 LSB and range of 6.2 LSB or more over the capacitor corners; reference
+droop of about 30 uV at the MSB decision; the latch has over 140 ns to
+resolve; a slower clock or a reset mid-calibration; the controller's current
+fits 15 uA at 3.2 MHz.

@@ -1,0 +1,283 @@
+#!/usr/bin/env python3
+"""Trim search on one sample: couplings and comparator from the cells, search from the rtl."""
+import math
+import os
+import subprocess
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure
+import spice
+
+PERIOD_NS = 312.5
+COMPARISON_NS = 3 * PERIOD_NS
+WARMUP = 1
+STEPS = 20
+SPAN_LSB = 1.5
+BOLTZMANN = 1.380649e-23
+
+BITS = [f"b{bit}" for bit in range(9, -1, -1)] + ["bd"]
+TRIMS = [f"t{bit}_{element}" for bit in range(9, 4, -1) for element in range(6, -1, -1)]
+LOWER = ["b4", "b3", "b2", "b1", "b0", "bd"]
+UPPER_OF_C5 = ["b5", "t5_6"]
+
+
+def staircase():
+    """Lower-group overdrive for each comparison, as a fraction of vref."""
+    return [(-SPAN_LSB + 2 * SPAN_LSB * index / (STEPS - 1)) / 32 for index in range(STEPS)]
+
+
+def comparisons(vref):
+    """Plate levels in phases a and b: warm-up, then each pass over the staircase."""
+    runs = []
+    for index in range(WARMUP):
+        runs.append(("warmup", 0.0))
+    for delta in staircase():
+        runs.append(("first", delta * vref))
+    for delta in staircase():
+        runs.append(("second", delta * vref))
+    return runs
+
+
+def plate_levels(kind, delta, vref):
+    """Levels of c5 (with its mid-scale trim) and of the lower group in phases a and b."""
+    if kind == "second":
+        return {"c5": (0.0, vref), "lower": (vref + delta, 0.0)}
+    return {"c5": (vref, 0.0), "lower": (0.0, vref + delta)}
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time_ns:.3f}n {value:.6f}" for time_ns, value in points) + ")"
+
+
+def edges(level_pairs, start, settle=1.0):
+    """Piecewise-linear points for levels that change at given instants with 1 ns edges."""
+    points = [(0.0, level_pairs[0][1])]
+    for instant, level in level_pairs[1:]:
+        points += [(instant, points[-1][1]), (instant + settle, level)]
+    return points
+
+
+def deck(settings, runs):
+    vdd, vref = settings["vdd"], settings["vref"]
+    start = 50.0
+    control = {"rst": [(0, vdd)], "az": [(0, vdd)], "clk_cmp": [(0, 0.0)]}
+    plates = {"c5": [(0, 0.0)], "lower": [(0, 0.0)]}
+    reads = []
+    for index, (kind, delta) in enumerate(runs):
+        base = start + index * COMPARISON_NS
+        levels = plate_levels(kind, delta, vref)
+        for group in plates:
+            plates[group] += [(base, levels[group][0]), (base + 2 * PERIOD_NS, levels[group][1])]
+        control["rst"] += [(base, vdd), (base + PERIOD_NS / 2, 0.0)]
+        control["az"] += [(base, vdd), (base + PERIOD_NS, 0.0)]
+        control["clk_cmp"] += [(base, 0.0), (base + 2.5 * PERIOD_NS, vdd)]
+        reads.append(base + COMPARISON_NS - 5.0)
+    stop = start + len(runs) * COMPARISON_NS + 10.0
+
+    lines = [
+        f"cupcal trim search at {settings['corner']} seed {settings['seed']}",
+        f".include {settings['header']}",
+        f".include {settings['netlist']}",
+        "",
+        "* supplies",
+        f"vdd vdd 0 {vdd}",
+        f"vrefsource vref_source 0 {vref}",
+        "rref vref_source vref 2",
+        "cref vref 0 100n",
+        "",
+        "* array and comparator",
+        "xdac top " + " ".join(BITS + TRIMS) + " 0 cdac",
+        "xbias ibias vdd 0 bias",
+        "xpre top vref rst az outp outn ibias vdd 0 preamp",
+        "xlatch outn outp clk_cmp cmp vdd 0 latch",
+        "itop 0 top dc 0 ac 0",
+        "",
+        "* controls through kit buffers",
+    ]
+    for name, changes in control.items():
+        lines.append(f"vsource_{name} source_{name} 0 {pwl(edges(changes, start))}")
+        lines.append(f"xbuf_{name} source_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+    lines += ["", "* plates driven by the bench"]
+    for net in BITS + TRIMS:
+        if net in UPPER_OF_C5:
+            wave = pwl(edges(plates["c5"], start))
+        elif net in LOWER:
+            wave = pwl(edges(plates["lower"], start))
+        else:
+            wave = "dc 0"
+        lines.append(f"vplate_{net} {net} 0 {wave} ac 0")
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "foreach net " + " ".join(BITS + TRIMS),
+        "  alter vplate_$net acmag=1",
+        "  ac lin 1 1g 1g",
+        "  let ratio = real(v(top))",
+        "  echo \"coupling $net $&ratio\"",
+        "  alter vplate_$net acmag=0",
+        "end",
+        "alter itop acmag=1",
+        "ac lin 1 1g 1g",
+        "let capacitance = 1 / (2 * pi * 1e9 * abs(v(top)))",
+        "echo \"top_capacitance $&capacitance\"",
+        "alter itop acmag=0",
+        "save cmp",
+        f"tran 5n {stop:.1f}n",
+    ]
+    for index, instant in enumerate(reads):
+        lines.append(f"meas tran decision_{index} find v(cmp) at={instant:.3f}n")
+        lines.append(f"echo \"decision {index} $&decision_{index}\"")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck(settings):
+    """The preamp alone, amplifying with its input on a source, clamps open and closed."""
+    vdd, vref = settings["vdd"], settings["vref"]
+    lines = [
+        f"cupcal trim search noise at {settings['corner']} seed {settings['seed']}",
+        f".include {settings['header']}",
+        f".include {settings['netlist']}",
+        f"vdd vdd 0 {vdd}",
+        f"vrefsource vref_source 0 {vref}",
+        "rref vref_source vref 2",
+        "cref vref 0 100n",
+        f"vnoise noise_top 0 dc {vref} ac 1",
+        "xnoise_bias noise_ibias vdd 0 bias",
+        "xnoise_open noise_top vref 0 0 open_outp open_outn noise_ibias vdd 0 preamp",
+        "xnoise_open_latch open_outn open_outp 0 open_cmp vdd 0 latch",
+        "xnoise_closed noise_top vref 0 vdd closed_outp closed_outn noise_ibias vdd 0 preamp",
+        "xnoise_closed_latch closed_outn closed_outp 0 closed_cmp vdd 0 latch",
+        ".control",
+        "set num_threads=1",
+        "ac lin 1 1meg 1meg",
+        "let gain = abs(v(open_outp, open_outn))",
+        "echo \"gain $&gain\"",
+        "noise v(open_outp, open_outn) vnoise dec 20 50k 10g 1",
+        "echo \"output_noise $&onoise_total\"",
+        "noise v(closed_outp, closed_outn) vnoise dec 20 50k 10g 1",
+        "echo \"stored_noise $&onoise_total\"",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def parse(text, expected_reads):
+    """Couplings, decisions and preamp figures echoed by the two decks."""
+    couplings, decisions = {}, {}
+    gain = output_noise = stored_noise = capacitance = None
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "coupling":
+            couplings[fields[1]] = float(fields[2])
+        elif len(fields) == 3 and fields[0] == "decision":
+            decisions[int(fields[1])] = float(fields[2])
+        elif len(fields) == 2 and fields[0] == "gain":
+            gain = float(fields[1])
+        elif len(fields) == 2 and fields[0] == "output_noise":
+            output_noise = float(fields[1])
+        elif len(fields) == 2 and fields[0] == "stored_noise":
+            stored_noise = float(fields[1])
+        elif len(fields) == 2 and fields[0] == "top_capacitance":
+            capacitance = float(fields[1])
+    if len(couplings) != len(BITS + TRIMS):
+        raise spice.SimulationError(f"{len(couplings)} couplings measured of {len(BITS + TRIMS)}")
+    if sorted(decisions) != list(range(expected_reads)):
+        raise spice.SimulationError(f"{len(decisions)} decisions read of {expected_reads}")
+    measured = {"gain": gain, "output_noise": output_noise, "stored_noise": stored_noise,
+                "top_capacitance": capacitance}
+    missing = [name for name, value in measured.items() if value is None]
+    if missing:
+        raise spice.SimulationError("not measured: " + ", ".join(missing))
+    return couplings, [decisions[index] for index in range(expected_reads)], measured
+
+
+def true_step(couplings, kind, delta, vref):
+    levels = plate_levels(kind, delta, vref)
+    c5 = sum(couplings[net] for net in UPPER_OF_C5)
+    lower = sum(couplings[net] for net in LOWER)
+    return (c5 * (levels["c5"][1] - levels["c5"][0])
+            + lower * (levels["lower"][1] - levels["lower"][0]))
+
+
+def pass_offset(couplings, runs, decisions, kind, vdd, vref):
+    pairs = sorted((true_step(couplings, run_kind, delta, vref), decision)
+                   for (run_kind, delta), decision in zip(runs, decisions) if run_kind == kind)
+    steps = [step for step, _ in pairs]
+    levels = [1 if decision > vdd / 2 else 0 for _, decision in pairs]
+    return measure.trip_offset(steps, levels)
+
+
+def main():
+    started = time.process_time()
+    try:
+        settings = spice.environment()
+        folder, vref, vdd = settings["dir"], settings["vref"], settings["vdd"]
+        runs = comparisons(vref)
+        deck_path = os.path.join(folder, "trim.cir")
+        with open(deck_path, "w") as handle:
+            handle.write(deck(settings, runs))
+        text = spice.run(deck_path, os.path.join(folder, "trim.log"), timeout=600)
+        noise_path = os.path.join(folder, "trim_noise.cir")
+        with open(noise_path, "w") as handle:
+            handle.write(noise_deck(settings))
+        text += spice.run(noise_path, os.path.join(folder, "trim_noise.log"), timeout=300)
+        couplings, decisions, measured = parse(text, len(runs))
+        offset_1 = pass_offset(couplings, runs, decisions, "first", vdd, vref)
+        offset_2 = pass_offset(couplings, runs, decisions, "second", vdd, vref)
+    except (spice.SimulationError, ValueError) as error:
+        spice.fail(str(error))
+
+    # two-phase comparison: the amplifying preamp in both phases, what the
+    # clamps leave on the couplers once, and the plates' kT/C on the top once
+    kelvin = settings["temp"] + 273.15
+    gain = measured["gain"]
+    noise = math.sqrt((2 * measured["output_noise"] ** 2 + measured["stored_noise"] ** 2) / gain ** 2
+                      + BOLTZMANN * kelvin / measured["top_capacitance"])
+
+    couplings_path = os.path.join(folder, "couplings.txt")
+    with open(couplings_path, "w") as handle:
+        for net in BITS + TRIMS:
+            handle.write(f"{net} {couplings[net]:.9e}\n")
+        handle.write(f"offset_1 {offset_1:.6e}\noffset_2 {offset_2:.6e}\nnoise {noise:.6e}\n")
+    search = os.path.join(folder, "trim_search.vvp")
+    root = settings["root"]
+    try:
+        subprocess.run(["iverilog", "-g2012", "-o", search,
+                        os.path.join(root, "benches/cosim/trim_search_tb.sv"),
+                        os.path.join(root, "rtl/cupcal_ctrl.sv")], check=True)
+        result = subprocess.run(["vvp", "-n", search, f"+couplings={couplings_path}",
+                                 f"+seed={settings['seed']}", f"+vref={vref}"],
+                                capture_output=True, text=True, timeout=120)
+    except (subprocess.CalledProcessError, subprocess.TimeoutExpired) as error:
+        spice.fail(f"search did not run: {error}")
+    found = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("words ")]
+    if result.returncode != 0 or len(found) != 1 or len(found[0]) != 5:
+        spice.fail("search gave no trim words: " + result.stdout.strip()[-300:])
+    words = dict(zip(range(9, 4, -1), (int(word) for word in found[0])))
+
+    array = measure.Array(couplings)
+    mid = {bit: measure.MID_WORD for bit in measure.CALIBRATED}
+    lsb_volts = array.lsb * vref
+    print(f"msb_error_lsb = {measure.msb_error_lsb(array, words):.4f}")
+    print(f"msb_error_raw_lsb = {measure.msb_error_lsb(array, mid):.4f}")
+    print(f"range_lsb = {measure.range_lsb(array, words):.4f}")
+    print(f"step_lsb = {measure.step_lsb(array):.4f}")
+    for bit in range(9, 4, -1):
+        print(f"trim_c{bit} = {words[bit]}")
+    print(f"offset_1_lsb = {offset_1 / lsb_volts:.4f}")
+    print(f"offset_2_lsb = {offset_2 / lsb_volts:.4f}")
+    print(f"preamp_gain = {gain:.2f}")
+    print(f"top_capacitance_pf = {measured['top_capacitance'] * 1e12:.3f}")
+    # estimate from .noise, as ngspice devices are silent in transient
+    print(f"noise_uv = {noise * 1e6:.2f}")
+    print(f"cpu_s = {time.process_time() - started + measure.child_cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,129 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=top}
+C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vref}
+C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=rst}
+C {devices/ipin.sym} -400 -310 0 0 {name=p4 lab=az}
+C {devices/opin.sym} -400 -280 0 0 {name=p5 lab=outp}
+C {devices/opin.sym} -400 -250 0 0 {name=p6 lab=outn}
+C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=ibias}
+C {devices/iopin.sym} -400 -190 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -400 -160 0 0 {name=p9 lab=vss}
+T {input pair and tail} -100 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mtop L=0.5 W=40 nf=8 mult=1 ad=5.8 pd=42.32 as=7.25 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l10 sig_type=std_logic lab=drain_n}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l11 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l12 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l13 sig_type=std_logic lab=vss}
+T {40/0.5, 8 fingers, near weak inversion for gm/I} 60 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=Mref L=0.5 W=40 nf=8 mult=1 ad=5.8 pd=42.32 as=7.25 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 270 -30 0 1 {name=l14 sig_type=std_logic lab=drain_p}
+C {devices/lab_pin.sym} 270 30 0 1 {name=l15 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 230 0 0 0 {name=l16 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 270 0 0 1 {name=l17 sig_type=std_logic lab=vss}
+T {as Mtop} 310 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 120 200 0 0 {name=Mtail L=2 W=30 nf=15 mult=1 ad=4.64 pd=36.64 as=4.64 ps=36.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 140 170 0 1 {name=l18 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 140 230 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 100 200 0 0 {name=l20 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 140 200 0 1 {name=l21 sig_type=std_logic lab=vss}
+T {30/2, 15 fingers of the bias diode, 30 uA} 180 235 0 0 0.2 0.2 {}
+T {loads and band limit} -100 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -200 0 0 {name=Rload_n L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 -230 0 1 {name=l22 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 -170 0 1 {name=l23 sig_type=std_logic lab=drain_n}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {40 um high-po, about 40 kohm, gain 11} 40 -165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 250 -200 0 0 {name=Rload_p L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 250 -230 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 250 -170 0 1 {name=l26 sig_type=std_logic lab=drain_p}
+C {devices/lab_pin.sym} 230 -200 0 0 {name=l27 sig_type=std_logic lab=vss}
+T {as Rload_n} 290 -165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -200 0 0 {name=Cband_p model=cap_mim_m3_1 W=10.4 L=10.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 -230 0 1 {name=l28 sig_type=std_logic lab=drain_p}
+C {devices/lab_pin.sym} 500 -170 0 1 {name=l29 sig_type=std_logic lab=vss}
+T {220 fF to vss, sets tau, soaks latch kickback} 540 -165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -200 0 0 {name=Cband_n model=cap_mim_m3_1 W=10.4 L=10.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 650 -230 0 1 {name=l30 sig_type=std_logic lab=drain_n}
+C {devices/lab_pin.sym} 650 -170 0 1 {name=l31 sig_type=std_logic lab=vss}
+T {as Cband_p} 690 -165 0 0 0.2 0.2 {}
+T {offset storage} 700 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=Ccouple_p model=cap_mim_m3_1 W=18.55 L=18.55 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -30 0 1 {name=l32 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 800 30 0 1 {name=l33 sig_type=std_logic lab=drain_p}
+T {700 fF, large against the latch input} 840 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 950 0 0 0 {name=Ccouple_n model=cap_mim_m3_1 W=18.55 L=18.55 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 950 -30 0 1 {name=l34 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 950 30 0 1 {name=l35 sig_type=std_logic lab=drain_n}
+T {as Ccouple_p} 990 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 250 0 0 {name=Mclamp_p L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 220 0 1 {name=l36 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 820 280 0 1 {name=l37 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 780 250 0 0 {name=l38 sig_type=std_logic lab=az_b}
+C {devices/lab_pin.sym} 820 250 0 1 {name=l39 sig_type=std_logic lab=vdd}
+T {minimum, little charge to store} 860 285 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 250 0 0 {name=Mclamp_n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1070 220 0 1 {name=l40 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 1070 280 0 1 {name=l41 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1030 250 0 0 {name=l42 sig_type=std_logic lab=az_b}
+C {devices/lab_pin.sym} 1070 250 0 1 {name=l43 sig_type=std_logic lab=vdd}
+T {as Mclamp_p} 1110 285 0 0 0.2 0.2 {}
+T {top plate reset} -100 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=Mreset L=0.18 W=60 nf=8 mult=1 ad=8.7 pd=62.32 as=10.88 ps=77.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 470 0 1 {name=l44 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 20 530 0 1 {name=l45 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l46 sig_type=std_logic lab=rst_b}
+C {devices/lab_pin.sym} 20 500 0 1 {name=l47 sig_type=std_logic lab=vdd}
+T {60/0.18, 8 fingers, 0.18 um cuts leakage at ff_hot} 60 535 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 450 0 0 {name=Mrst_inv_p L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 420 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 480 0 1 {name=l49 sig_type=std_logic lab=rst_b}
+C {devices/lab_pin.sym} 280 450 0 0 {name=l50 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 320 450 0 1 {name=l51 sig_type=std_logic lab=vdd}
+T {2/0.15, drives the wide reset gate} 360 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 550 0 0 {name=Mrst_inv_n L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 520 0 1 {name=l52 sig_type=std_logic lab=rst_b}
+C {devices/lab_pin.sym} 320 580 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 550 0 0 {name=l54 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 320 550 0 1 {name=l55 sig_type=std_logic lab=vss}
+T {1/0.15} 360 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 450 0 0 {name=Maz_inv_p L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 420 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 480 0 1 {name=l57 sig_type=std_logic lab=az_b}
+C {devices/lab_pin.sym} 580 450 0 0 {name=l58 sig_type=std_logic lab=az}
+C {devices/lab_pin.sym} 620 450 0 1 {name=l59 sig_type=std_logic lab=vdd}
+T {minimum inverter} 660 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 550 0 0 {name=Maz_inv_n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 520 0 1 {name=l60 sig_type=std_logic lab=az_b}
+C {devices/lab_pin.sym} 620 580 0 1 {name=l61 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 550 0 0 {name=l62 sig_type=std_logic lab=az}
+C {devices/lab_pin.sym} 620 550 0 1 {name=l63 sig_type=std_logic lab=vss}
+T {minimum inverter} 660 585 0 0 0.2 0.2 {}
+T {The reset drain may sit up to 65 mV above vdd at ss_cold during the msb trial.} -100 620 0 0 0.2 0.2 {}
+T {That forward bias passes femtoamperes and is accepted.} -100 645 0 0 0.2 0.2 {}
+T {wire estimates} 900 420 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 550 0 0 {name=Cwire_tail m=1 value=3f}
+C {devices/lab_pin.sym} 900 520 0 1 {name=l64 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 900 580 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1020 550 0 0 {name=Cwire_drain_p m=1 value=5f}
+C {devices/lab_pin.sym} 1020 520 0 1 {name=l66 sig_type=std_logic lab=drain_p}
+C {devices/lab_pin.sym} 1020 580 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1140 550 0 0 {name=Cwire_drain_n m=1 value=5f}
+C {devices/lab_pin.sym} 1140 520 0 1 {name=l68 sig_type=std_logic lab=drain_n}
+C {devices/lab_pin.sym} 1140 580 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1260 550 0 0 {name=Cwire_outp m=1 value=3f}
+C {devices/lab_pin.sym} 1260 520 0 1 {name=l70 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1260 580 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1380 550 0 0 {name=Cwire_outn m=1 value=3f}
+C {devices/lab_pin.sym} 1380 520 0 1 {name=l72 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1380 580 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1500 550 0 0 {name=Cwire_rst_b m=1 value=5f}
+C {devices/lab_pin.sym} 1500 520 0 1 {name=l74 sig_type=std_logic lab=rst_b}
+C {devices/lab_pin.sym} 1500 580 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1620 550 0 0 {name=Cwire_az_b m=1 value=4f}
+C {devices/lab_pin.sym} 1620 520 0 1 {name=l76 sig_type=std_logic lab=az_b}
+C {devices/lab_pin.sym} 1620 580 0 1 {name=l77 sig_type=std_logic lab=vss}

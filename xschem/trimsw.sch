@@ -1,0 +1,45 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=bit}
+C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=t}
+C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=on}
+C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=vdd}
+C {devices/ipin.sym} -300 160 0 0 {name=p5 lab=vss}
+T {complement of on} -100 -200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -110 0 0 {name=p6 lab=vdd}
+C {devices/lab_pin.sym} 20 -50 0 0 {name=p7 lab=onb}
+C {devices/lab_pin.sym} -20 -80 2 0 {name=p8 lab=on}
+C {devices/lab_pin.sym} 20 -80 0 0 {name=p9 lab=vdd}
+T {min, static} 40 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 10 0 0 {name=p10 lab=onb}
+C {devices/lab_pin.sym} 20 70 0 0 {name=p11 lab=vss}
+C {devices/lab_pin.sym} -20 40 2 0 {name=p12 lab=on}
+C {devices/lab_pin.sym} 20 40 0 0 {name=p13 lab=vss}
+T {min, static} 40 60 0 0 0.2 0.2 {}
+T {transmission gate} 300 -200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -80 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -110 0 0 {name=p14 lab=bit}
+C {devices/lab_pin.sym} 420 -50 0 0 {name=p15 lab=t}
+C {devices/lab_pin.sym} 380 -80 2 0 {name=p16 lab=on}
+C {devices/lab_pin.sym} 420 -80 0 0 {name=p17 lab=vss}
+T {lvt, carries the low inputs} 440 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 80 0 0 {name=M4 L=0.35 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 50 0 0 {name=p18 lab=bit}
+C {devices/lab_pin.sym} 420 110 0 0 {name=p19 lab=t}
+C {devices/lab_pin.sym} 380 80 2 0 {name=p20 lab=onb}
+C {devices/lab_pin.sym} 420 80 0 0 {name=p21 lab=vdd}
+T {lvt at its shortest length, carries the high inputs} 440 100 0 0 0.2 0.2 {}
+T {plain-threshold devices leave the mid-range in subthreshold at ss_cold} 300 180 0 0 0.2 0.2 {}
+T {disabled element} 700 -200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 40 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 10 0 0 {name=p22 lab=t}
+C {devices/lab_pin.sym} 820 70 0 0 {name=p23 lab=vss}
+C {devices/lab_pin.sym} 780 40 2 0 {name=p24 lab=onb}
+C {devices/lab_pin.sym} 820 40 0 0 {name=p25 lab=vss}
+T {min, parks t at vss} 840 60 0 0 0.2 0.2 {}

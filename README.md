@@ -1,0 +1,67 @@
+# cupcal
+
+cupcal is a 10-bit, 200 kS/s single-ended SAR ADC for the SKY130 process. It
+digitises a 16-channel multiplexed biopotential front end on a wearable sensor
+chip. The input spans 0 to 1.2 V against a 1.2 V reference from the bench, so
+one LSB is 1.17 mV, and the supply is 1.71 to 1.89 V from -20 to 85 C.
+
+The converter samples the input on the bottom plates of a binary MIM capacitor
+DAC (cap_mim_m3_1) while the shared top plate is held at vref. The five most
+significant capacitors (C5 to C9) are drawn eight LSB short, and each has a
+7-bit binary trim array in parallel with a step of about 0.125 LSB. At every
+power-up a foreground self-calibration trims C5, then C6, up to C9 against the
+sum of all lower capacitors. Each comparison is made in two phases so that the
+comparator offset cancels, and each search runs twice with the phases
+exchanged, storing the rounded mean of the two words. The controller then keeps
+the five words and converts.
+
+```
+            trk                                  rst, az              clk_cmp
+             |                                      |                    |
+vin ---[boot: 11 bootstrapped NMOS]--+          +---+-------+       +----+----+
+                                     b9..b0,bd  | preamp    |  outp | latch   |  cmp
+vref --[dacdrv x11, tri-state]-------+--[cdac]--top  + OOS  +------>+ StrongARM+-------+
+             |                        |   trims | ref = vref       outn + SR     |       |
+          en, d[9:0], dd        [trimsw x35]    +-----------+       +---------+       |
+                                     |   ibias from [bias]                              |
+                                 trim[34:0]                                             |
+clk, rst_n -------------------------> [cupcal_ctrl]  <----------------------------------+
+                                           |
+                                 dout[9:0], valid, cal_done, track
+```
+
+RESULTS
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make test` | Builds every netlist and the controller from source, runs the project's own tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. This is the test command. |
+| `make run` | Runs the whole converter on transistors at the typical corner and prints its codes (`CORNER=ss_cold` or `ff_hot` for the others). |
+| `make sim-BENCH` | Runs one bench of signoff/cupcal.toml at `CORNER` (default tt). |
+| `make core-ramp` | The sampling ramp bench of the design review at tt and ss_cold. |
+| `make test-ctrl` | The controller's self-checking testbench in Icarus. |
+| `make test-ctrl-checks` | Tests of that testbench's own checks, with planted controller bugs applied to copies. |
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| signoff | The project's sign-off. `signoff run signoff/cupcal.toml` runs every bench at the corners and holds each figure to the specification. Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything failing is on signoff/pending. |
+| ngspice 45 | Transistor-level simulation, with XSPICE d_cosim running the controller in Icarus |
+| xschem | Leaf cell schematics, netlisted into build/xschem |
+| Icarus Verilog | Controller RTL, its testbench and the calibration search of the trim bench |
+| Yosys | Synthesis check of the controller (read_slang) |
+| Python 3 with pytest | Bench scripts and their tests |
+| SKY130A PDK | Device models and standard cells under `$PDK_ROOT` |
+
+`.ci/run` installs the Debian and Python packages that the project uses and
+checks that the tools above are on the path, then calls `make test`.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| doc/design_review.rst | Faults found in the plan, their fixes and the tests that cover them |
+| doc/design_notes.rst | Block design, bench results and the design failures met, with cause and fix |
+| signoff/pending | Every row and part not met or not built yet, with the reason |
