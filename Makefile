@@ -43,15 +43,27 @@ test-python:
 signoff: netlists rtl
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: netlists rtl test-python test-ctrl signoff
+test: netlists rtl test-python test-ctrl test-ctrl-checks signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
 clean:
 	rm -rf $(BUILD)
 
--include mk/ctrl.mk
+include mk/ctrl.mk
 
-# design review benches, outside CI
+# block benches of the design review, outside CI
+BLOCK_BENCHES := core_ramp preamp_gain preamp_recovery comparator_conversion comparator_offset \
+	latch_resolve bias_current preamp_reset trimsw_track dacdrv_settle boot_track cdac_check
+
+.PHONY: blocks core-ramp preamp-noise
+
+blocks: netlists preamp-noise
+	@for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold; do \
+		signoff sim $(CONFIGS) $$bench --corner $$corner || exit 1; done; done
+
 core-ramp: netlists
 	for corner in tt ss_cold; do signoff sim $(CONFIGS) core_ramp --corner $$corner; done
+
+preamp-noise: netlists
+	for corner in tt ff_hot; do signoff sim $(CONFIGS) preamp_noise --corner $$corner; done

@@ -11,10 +11,10 @@ cref vref 0 100n
 vinsource vin_source 0 pwl(0 0.05 2.918u 1.15)
 rin vin_source vin 100
 
-* frame controls: r0 at 100 ns, r4 at 1350 ns, f4 at 1506 ns
+* frame controls: r0 at 100 ns, f3 at 1194 ns, r4 at 1350 ns
 vtrk trk_source 0 pwl(0 0 99.5n 0 100.5n {vdd} 1349.5n {vdd} 1350.5n 0)
 vrst rst_source 0 pwl(0 {vdd} 1349.5n {vdd} 1350.5n 0)
-vaz az_source 0 pwl(0 {vdd} 1505.75n {vdd} 1506.75n 0)
+vaz az_source 0 pwl(0 {vdd} 1193.25n {vdd} 1194.25n 0)
 xbuf_trk trk_source 0 0 vdd vdd trk sky130_fd_sc_hd__buf_2
 xbuf_rst rst_source 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 xbuf_az az_source 0 0 vdd vdd az sky130_fd_sc_hd__buf_2
@@ -26,9 +26,10 @@ xcore vin vref trk rst az 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 
 .control
 set num_threads=1
 save v(xcore.top) v(vref)
-tran 0.2n 1.6u
-meas tran preamp_input find v(xcore.top,vref) at=1505n
-let preamp_input_mv = 1000 * abs(preamp_input)
+tran 0.5n 1.6u
+meas tran top_at_az find v(xcore.top) at=1193n
+meas tran vref_at_az find v(vref) at=1193n
+let preamp_input_mv = 1000 * abs(top_at_az - vref_at_az)
 echo "preamp_input_mv = $&preamp_input_mv"
 .endc
 .end

@@ -5,7 +5,8 @@ The plan of cupcal was checked before design work by working concrete cases
 through it: headroom, range, stability and start-up at the worst corner with
 real loads, the controller's sequences, and the CPU time of the longest run.
 Each fault found is listed below with the change made to the plan and the test
-or run that covers it. Numbers are estimates from that check, to be confirmed
+or run that covers it. R13 was found later, in the first transistor run, and
+changed the frame timing. It was worked through in the same way. Numbers are estimates from that check, to be confirmed
 by the runs named. Where the covering test is not built yet, the table names
 the part of the work that brings it, and signoff/pending holds the item.
 
@@ -139,6 +140,26 @@ the part of the work that brings it, and signoff/pending holds the item.
      - The model's planted fault is C3 drawn one unit short, which moves the
        model's DNL past its limit.
      - the planted fault itself, with the model.
+
+   * - R13
+     - Found in the first transistor run of the whole converter, after the
+       plan was fixed. With az falling at f4, after the sampling switches
+       open, the stored zero includes their turn-off charge. The top plate and
+       the floating bottom plates form an island with only about 1.4 pF to
+       ground, so some 20 fC moves it by 9 mV. Every code read 8 or 9 LSB low,
+       and every calibration search saturated to a mid-scale word.
+     - serious
+     - In conversion az falls at f3, while rst still holds the top plate at
+       vref, and the sample is the opening of the reset switch at r4. The
+       plates are driven to absolute levels at every trial, so the charge the
+       sampling switches leave on them no longer matters. What remains is
+       the reset switch's own charge, which a half-size shorted dummy switch,
+       turned on just after it opens, takes back. Calibration keeps rst then
+       az, where the two phases cancel any constant error.
+     - converter bench codes at tt; core_ramp bench, preamp input at the az
+       fall. A one-frame deck with the controls driven by sources gave an
+       error of 0.02 LSB at the last trials; it was run by hand and is not
+       kept.
 
 Cases worked through without a fault: the top plate stays between 0.62 and
 1.78 V and the reset PMOS stays off at 1.78 V; the 64 mV forward bias at

@@ -167,10 +167,11 @@ module cupcal_ctrl (
 
         default: begin
           case (cycle)
-            4'd4: begin
-              rst_hold <= 1'b0;
-              az       <= 1'b0;
-            end
+            // az falls while rst still holds the top plate, so the stored
+            // zero is taken before the sampling switches open
+            4'd3: az <= 1'b0;
+
+            4'd4: rst_hold <= 1'b0;
 
             4'd5: begin
               en   <= 1'b1;

@@ -28,21 +28,23 @@ def environment():
 
 def run(deck_path, log_path, timeout):
     """Run one ngspice batch job and return its output; any error is fatal."""
-    with open(log_path, "w") as log:
+    # stderr goes apart because its notes would break the echoed lines
+    errors_path = log_path + ".stderr"
+    with open(log_path, "w") as log, open(errors_path, "w") as errors:
         try:
-            result = subprocess.run(["ngspice", "-b", deck_path], stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=timeout,
-                                    cwd=os.path.dirname(deck_path))
+            result = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=errors,
+                                    timeout=timeout, cwd=os.path.dirname(deck_path))
         except subprocess.TimeoutExpired:
             raise SimulationError(f"{deck_path} ran past {timeout} s")
-    with open(log_path) as log:
+    with open(log_path) as log, open(errors_path) as errors:
         text = log.read()
+        both = text + errors.read()
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode}, see {log_path}")
     for marker in ("Error", "error:", "Fatal", "doAnalyses: TRAN:  Timestep too small",
                    "simulation(s) aborted"):
-        if marker in text:
-            line = next(l for l in text.splitlines() if marker in l)
+        if marker in both:
+            line = next(l for l in both.splitlines() if marker in l)
             raise SimulationError(f"ngspice reported '{line.strip()}', see {log_path}")
     return text
 

@@ -79,6 +79,23 @@ C {devices/lab_pin.sym} 20 530 0 1 {name=l45 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l46 sig_type=std_logic lab=rst_b}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l47 sig_type=std_logic lab=vdd}
 T {60/0.18, 8 fingers, 0.18 um cuts leakage at ff_hot} 60 535 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 760 0 0 {name=Mreset_dummy L=0.18 W=30 nf=4 mult=1 ad=4.35 pd=31.16 as=6.525 ps=46.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 730 0 1 {name=l80 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 20 790 0 1 {name=l81 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} -20 760 0 0 {name=l82 sig_type=std_logic lab=rst_late}
+C {devices/lab_pin.sym} 20 760 0 1 {name=l83 sig_type=std_logic lab=vdd}
+T {half of Mreset, shorted, takes back its channel charge once it is off} 60 795 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 710 0 0 {name=Mrst_late_p L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 680 0 1 {name=l84 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 740 0 1 {name=l85 sig_type=std_logic lab=rst_late}
+C {devices/lab_pin.sym} 280 710 0 0 {name=l86 sig_type=std_logic lab=rst_b}
+C {devices/lab_pin.sym} 320 710 0 1 {name=l87 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 810 0 0 {name=Mrst_late_n L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 780 0 1 {name=l88 sig_type=std_logic lab=rst_late}
+C {devices/lab_pin.sym} 320 840 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 810 0 0 {name=l90 sig_type=std_logic lab=rst_b}
+C {devices/lab_pin.sym} 320 810 0 1 {name=l91 sig_type=std_logic lab=vss}
+T {turns the dummy on after the reset switch is off} 360 745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 450 0 0 {name=Mrst_inv_p L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 420 0 1 {name=l48 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 480 0 1 {name=l49 sig_type=std_logic lab=rst_b}

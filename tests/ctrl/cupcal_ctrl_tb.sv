@@ -170,13 +170,13 @@ module cupcal_ctrl_tb;
       e_check_d = 0;
       if (rising) begin
         e_rst = n < 4;
-        e_az = n <= 4;
+        e_az = n <= 3;
         e_en = n >= 6;
         e_clk_cmp = n >= 6;
         e_dout_load = e_valid;
       end else begin
         e_rst = n < 4 || n == 15;
-        e_az = n < 4 || n == 15;
+        e_az = n < 3 || n == 15;
         e_en = n >= 5 && n <= 14;
         if (n == 5) begin
           e_check_d = 1;
@@ -749,8 +749,10 @@ module cupcal_ctrl_tb;
     expect_true("first frame r0 has no valid", e_trk && e_rst && !e_valid);
     expect_at(CAL_CYCLES + FRAME_CYCLES, 1);
     expect_true("second frame r0 has valid", e_valid && e_dout_load);
+    expect_at(CAL_CYCLES + 3, 0);
+    expect_true("frame f3 drops az", e_rst && !e_az);
     expect_at(CAL_CYCLES + 4, 1);
-    expect_true("frame r4", !e_trk && !e_rst && e_az);
+    expect_true("frame r4", !e_trk && !e_rst && !e_az);
     expect_at(CAL_CYCLES + 4, 0);
     expect_true("frame f4", !e_az && !e_en);
     expect_at(CAL_CYCLES + 5, 0);
