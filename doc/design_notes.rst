@@ -145,6 +145,44 @@ The comparator_offset and cdac_check mismatch runs used ``--samples 20`` and
 reference recovering, not the driver. The crossing corners of the
 specification have not been run yet.
 
+Whole converter
+---------------
+
+The converter bench runs reset, calibration and four DC conversions at code
+centres on transistors, with the controller's RTL in d_cosim and kit buffers
+between it and the core. Each corner was run once with ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 18 18 18
+
+   * - Corner
+     - Codes (ideal 51, 358, 665, 972)
+     - code_error_lsb
+     - idd_analog_ua
+     - Trim words C9 to C5
+   * - tt
+     - 51, 358, 665, 972
+     - 0
+     - 32.55
+     - 56 60 62 63 63
+   * - ss_cold
+     - 51, 358, 665, 972
+     - 0
+     - 27.55
+     - 51 54 56 57 57
+   * - ff_hot
+     - 51, 358, 665, 972
+     - 0
+     - 39.80
+     - 65 68 70 71 71
+
+idd_analog_ua is the analog core alone, from vdd, averaged over the four
+conversions; the kit buffers run from a supply of their own, and the
+controller's current is not simulated yet. A run takes about 12 CPU minutes.
+The block bench results above were taken before the reset dummy was added to
+the preamp and have not been run again since.
+
 Design failures
 ---------------
 
