@@ -216,6 +216,14 @@ Design failures
        dummy on the reset switch takes back its charge, which had left a
        0.87 LSB offset. A one-frame deck then showed 0.02 LSB of error at the
        last trials.
+   * - In the first full signoff run two of the three converter corners hung
+       at the start and used no CPU until killed.
+     - ngspice's d_cosim with Icarus runs the simulation in a second thread
+       and can deadlock while handing over to it; both threads were found
+       waiting on a futex with the Verilog thread at zero CPU time.
+     - The converter bench watches the CPU time of its ngspice run, kills a
+       run that has used none for 60 s and starts it again, three starts at
+       most. It prints the number of restarts.
    * - The controller stayed unknown in the transistor run.
      - rst_n held low from time zero gives no falling edge, so the
        asynchronous reset only acts on clock edges.

@@ -18,6 +18,11 @@ CONTROLS = (["trk", "rst", "az", "en"] + [f"d{bit}" for bit in range(9, -1, -1)]
             + [f"trim{bit}" for bit in range(34, -1, -1)] + ["clk_cmp"])
 RTL = ["rtl/cupcal_ctrl.sv", "benches/cosim/ctrl_cosim.sv"]
 
+# d_cosim with icarus can deadlock as it starts the vvp thread, leaving both
+# threads asleep; such a run is killed and started again, at most three times
+STALL_SECONDS = 60
+STARTS = 3
+
 
 def compile_controller(root, folder):
     sources = [os.path.join(root, path) for path in RTL]
@@ -121,7 +126,16 @@ def main():
         deck_path = os.path.join(folder, "converter.cir")
         with open(deck_path, "w") as handle:
             handle.write(deck(settings, cosim, points, stop_ns, window))
-        text = spice.run(deck_path, os.path.join(folder, "converter.log"), timeout=3000)
+        text, restarts = None, 0
+        while text is None:
+            try:
+                text = spice.run(deck_path, os.path.join(folder, "converter.log"),
+                                 timeout=3000, stall=STALL_SECONDS)
+            except spice.Stalled as error:
+                restarts += 1
+                print(f"note: {error}, started again", file=sys.stderr)
+                if restarts == STARTS:
+                    raise
     except (spice.SimulationError, subprocess.CalledProcessError) as error:
         spice.fail(str(error))
 
@@ -138,6 +152,7 @@ def main():
     if current is None:
         spice.fail("the supply current was not measured")
     print(f"idd_analog_ua = {current:.2f}")
+    print(f"restarts = {restarts}")
     for capacitor, word in zip(range(9, 4, -1), events["trim"]):
         print(f"trim_c{capacitor} = {word}")
     print(f"cpu_s = {time.process_time() - started + measure.child_cpu_seconds():.1f}")

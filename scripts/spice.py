@@ -2,13 +2,28 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(" + NUMBER + r")\s*$")
 
 
+POLL_SECONDS = 5
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+class Stalled(SimulationError):
+    pass
+
+
+def cpu_seconds(pid):
+    """User and system CPU time of a live process, all threads."""
+    with open(f"/proc/{pid}/stat") as handle:
+        fields = handle.read().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
 def environment():
@@ -26,21 +41,46 @@ def environment():
     return settings
 
 
-def run(deck_path, log_path, timeout):
-    """Run one ngspice batch job and return its output; any error is fatal."""
+def run(deck_path, log_path, timeout, stall=None, program=("ngspice", "-b")):
+    """Run one ngspice batch job and return its output; any error is fatal.
+
+    With stall set, a run whose CPU time stops growing for that many seconds is
+    killed and reported as Stalled, so that the caller can start it again.
+    """
     # stderr goes apart because its notes would break the echoed lines
     errors_path = log_path + ".stderr"
     with open(log_path, "w") as log, open(errors_path, "w") as errors:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=errors,
-                                    timeout=timeout, cwd=os.path.dirname(deck_path))
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{deck_path} ran past {timeout} s")
+        process = subprocess.Popen(list(program) + [deck_path], stdout=log, stderr=errors,
+                                   cwd=os.path.dirname(deck_path))
+        started = time.monotonic()
+        last_cpu, still = -1.0, 0.0
+        while True:
+            try:
+                process.wait(timeout=POLL_SECONDS)
+                break
+            except subprocess.TimeoutExpired:
+                pass
+            if time.monotonic() - started > timeout:
+                process.kill()
+                process.wait()
+                raise SimulationError(f"{deck_path} ran past {timeout} s")
+            if stall is None:
+                continue
+            try:
+                cpu = cpu_seconds(process.pid)
+            except OSError:
+                continue
+            still = still + POLL_SECONDS if cpu == last_cpu else 0.0
+            last_cpu = cpu
+            if still >= stall:
+                process.kill()
+                process.wait()
+                raise Stalled(f"{deck_path} used no CPU for {stall} s")
     with open(log_path) as log, open(errors_path) as errors:
         text = log.read()
         both = text + errors.read()
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode}, see {log_path}")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited with {process.returncode}, see {log_path}")
     for marker in ("Error", "error:", "Fatal", "doAnalyses: TRAN:  Timestep too small",
                    "simulation(s) aborted"):
         if marker in both:

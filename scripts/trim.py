@@ -30,9 +30,7 @@ def staircase():
 
 def comparisons(vref):
     """Plate levels in phases a and b: warm-up, then each pass over the staircase."""
-    runs = []
-    for index in range(WARMUP):
-        runs.append(("warmup", 0.0))
+    runs = [("warmup", 0.0)] * WARMUP
     for delta in staircase():
         runs.append(("first", delta * vref))
     for delta in staircase():
@@ -51,7 +49,7 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time_ns:.3f}n {value:.6f}" for time_ns, value in points) + ")"
 
 
-def edges(level_pairs, start, settle=1.0):
+def edges(level_pairs, settle=1.0):
     """Piecewise-linear points for levels that change at given instants with 1 ns edges."""
     points = [(0.0, level_pairs[0][1])]
     for instant, level in level_pairs[1:]:
@@ -97,14 +95,14 @@ def deck(settings, runs):
         "* controls through kit buffers",
     ]
     for name, changes in control.items():
-        lines.append(f"vsource_{name} source_{name} 0 {pwl(edges(changes, start))}")
+        lines.append(f"vsource_{name} source_{name} 0 {pwl(edges(changes))}")
         lines.append(f"xbuf_{name} source_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
     lines += ["", "* plates driven by the bench"]
     for net in BITS + TRIMS:
         if net in UPPER_OF_C5:
-            wave = pwl(edges(plates["c5"], start))
+            wave = pwl(edges(plates["c5"]))
         elif net in LOWER:
-            wave = pwl(edges(plates["lower"], start))
+            wave = pwl(edges(plates["lower"]))
         else:
             wave = "dc 0"
         lines.append(f"vplate_{net} {net} 0 {wave} ac 0")

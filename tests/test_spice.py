@@ -45,3 +45,24 @@ def test_environment_needs_every_setting(monkeypatch):
         spice.environment()
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     assert spice.environment()["vdd"] == 1.8
+
+
+def test_cpu_seconds_of_this_process():
+    spent = spice.cpu_seconds(os.getpid())
+    sum(range(2000000))
+    assert spice.cpu_seconds(os.getpid()) > spent >= 0
+
+
+def test_run_stops_a_stalled_job(tmp_path):
+    deck = write_deck(str(tmp_path), "")
+    with pytest.raises(spice.Stalled):
+        spice.run(deck, str(tmp_path / "deck.log"), timeout=60, stall=10,
+                  program=("sh", "-c", "sleep 30", "sleeper"))
+
+
+def test_run_times_out_a_busy_job(tmp_path):
+    deck = write_deck(str(tmp_path), "")
+    with pytest.raises(spice.SimulationError) as caught:
+        spice.run(deck, str(tmp_path / "deck.log"), timeout=6, stall=30,
+                  program=("sh", "-c", "while :; do :; done", "spinner"))
+    assert not isinstance(caught.value, spice.Stalled)
