@@ -17,11 +17,7 @@ CODES = (51, 358, 665, 972)
 CONTROLS = (["trk", "rst", "az", "en"] + [f"d{bit}" for bit in range(9, -1, -1)] + ["dd"]
             + [f"trim{bit}" for bit in range(34, -1, -1)] + ["clk_cmp"])
 RTL = ["rtl/cupcal_ctrl.sv", "benches/cosim/ctrl_cosim.sv"]
-
-# d_cosim with icarus can deadlock as it starts the vvp thread, leaving both
-# threads asleep; such a run is killed and started again, at most three times
-STALL_SECONDS = 60
-STARTS = 3
+STALL_SECONDS = 120
 
 
 def compile_controller(root, folder):
@@ -83,7 +79,9 @@ def deck(settings, cosim, points, stop_ns, window):
         "abridgein [clk rstn cmp] [xclk xrstn xcmp] bridgein",
         f".model bridgein adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)",
         f"acontroller [xclk xrstn xcmp] [{digital}] controller",
-        f".model controller d_cosim simulation=\"ivlng\" sim_args=[\"{cosim}\"]",
+        # ngspice lowercases the model line, so the compiled controller is
+        # named relative to the run folder, where ngspice starts
+        f".model controller d_cosim simulation=\"ivlng\" sim_args=[\"./{os.path.basename(cosim)}\"]",
         f"abridgeout [{digital}] [{analog}] bridgeout",
         f".model bridgeout dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)",
         "",
@@ -126,16 +124,8 @@ def main():
         deck_path = os.path.join(folder, "converter.cir")
         with open(deck_path, "w") as handle:
             handle.write(deck(settings, cosim, points, stop_ns, window))
-        text, restarts = None, 0
-        while text is None:
-            try:
-                text = spice.run(deck_path, os.path.join(folder, "converter.log"),
-                                 timeout=3000, stall=STALL_SECONDS)
-            except spice.Stalled as error:
-                restarts += 1
-                print(f"note: {error}, started again", file=sys.stderr)
-                if restarts == STARTS:
-                    raise
+        text = spice.run(deck_path, os.path.join(folder, "converter.log"), timeout=3000,
+                         stall=STALL_SECONDS)
     except (spice.SimulationError, subprocess.CalledProcessError) as error:
         spice.fail(str(error))
 
@@ -152,7 +142,6 @@ def main():
     if current is None:
         spice.fail("the supply current was not measured")
     print(f"idd_analog_ua = {current:.2f}")
-    print(f"restarts = {restarts}")
     for capacitor, word in zip(range(9, 4, -1), events["trim"]):
         print(f"trim_c{capacitor} = {word}")
     print(f"cpu_s = {time.process_time() - started + measure.child_cpu_seconds():.1f}")

@@ -45,7 +45,7 @@ def run(deck_path, log_path, timeout, stall=None, program=("ngspice", "-b")):
     """Run one ngspice batch job and return its output; any error is fatal.
 
     With stall set, a run whose CPU time stops growing for that many seconds is
-    killed and reported as Stalled, so that the caller can start it again.
+    killed and reported as Stalled rather than left to its time-out.
     """
     # stderr goes apart because its notes would break the echoed lines
     errors_path = log_path + ".stderr"
@@ -82,7 +82,7 @@ def run(deck_path, log_path, timeout, stall=None, program=("ngspice", "-b")):
     if process.returncode != 0:
         raise SimulationError(f"ngspice exited with {process.returncode}, see {log_path}")
     for marker in ("Error", "error:", "Fatal", "doAnalyses: TRAN:  Timestep too small",
-                   "simulation(s) aborted"):
+                   "simulation(s) aborted", "Unable to open input file"):
         if marker in both:
             line = next(l for l in both.splitlines() if marker in l)
             raise SimulationError(f"ngspice reported '{line.strip()}', see {log_path}")
