@@ -183,6 +183,50 @@ controller's current is not simulated yet. A run takes about 12 CPU minutes.
 The block bench results above were taken before the reset dummy was added to
 the preamp and have not been run again since.
 
+Calibration on the DAC
+----------------------
+
+The trim bench measures every net's coupling to the top plate on cdac, the
+comparator's residual error in each pass by a staircase through the two-phase
+sequence, and its noise from .noise (an estimate), then runs the controller's
+own search in Icarus on those numbers with seeded noise. Figures from the
+signoff run, 30 mismatch samples a corner, about 14 CPU seconds a sample:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - msb_error_lsb, worst
+     - 0.158
+     - 0.226
+     - 0.2504
+     - 0.25, missed at ff_hot
+   * - msb_error_raw_lsb, worst
+     - 0.110
+     - 2.65
+     - 2.62
+     - reported
+   * - range_lsb, least
+     - 6.40
+     - 4.98
+     - 5.06
+     - 3
+   * - step_lsb, worst
+     - 0.138
+     - 0.151
+     - 0.124
+     - 0.25
+
+The raw error reaches 2.6 LSB at the capacitor corners because the 1 um trim
+units move against the 3.1 um units there. The miss at ff_hot follows from the
+comparator noise, about twice its budget at 85 C, which the search sees
+directly.
+
 Design failures
 ---------------
 

@@ -30,7 +30,33 @@ clk, rst_n -------------------------> [cupcal_ctrl]  <--------------------------
                                  dout[9:0], valid, cal_done, track
 ```
 
-RESULTS
+## Results
+
+The figures below come from the last `signoff run signoff/cupcal.toml`, run by
+`.ci/run` in a fresh clone. Every one is simulated on the schematic (xschem
+netlists with junction areas and estimated wire loads); no layout is drawn yet.
+The trim rows hold 30 mismatch samples at each corner.
+
+| Row (specification limit) | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|
+| convert_typical, worst \|code - ideal\| (1 LSB) | 0 | | | met |
+| convert_corners, worst \|code - ideal\| (1 LSB) | 0 | 0 | 0 | met |
+| msb_error after calibration, worst sample (0.25 LSB) | 0.158 | 0.226 | 0.2504 | missed at ff_hot, pending |
+| msb_error_before_trim, worst sample (reported) | 0.110 | 2.65 | 2.62 | stretch |
+| trim_range, least sample (3 LSB) | 6.40 | 4.98 | 5.06 | met |
+| trim_step, worst sample (0.25 LSB) | 0.138 | 0.151 | 0.124 | met |
+| supply_current (80 uA) | not measured | | | pending |
+| model_agreement, dnl, inl, sndr, sfdr | not built | | | pending |
+| logic_bench, logic_reset, flow rows | not built | | | pending |
+
+The converter bench converts 51.5, 358.5, 665.5 and 972.5 LSB after calibration
+and read 51, 358, 665 and 972 at every corner. The analog core draws 32.6 uA
+at tt (27.6 uA at ss_cold, 39.8 uA at ff_hot) averaged over the four
+conversions; this figure (idd_analog_ua) leaves out the controller, which is
+why supply_current stays open. The planted fault, a trim array wired in
+reverse bit order, fails trim_step as it must. signoff/pending lists
+everything that is not met or not built, with its reason, and the run ends
+SIGNOFF OPEN.
 
 ## Commands
 
