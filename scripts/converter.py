@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Whole converter on transistors: calibration, then four DC conversions."""
 import os
-import re
 import subprocess
 import sys
 import time
