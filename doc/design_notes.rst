@@ -262,12 +262,13 @@ Design failures
        last trials.
    * - In the first full signoff run two of the three converter corners hung
        at the start and used no CPU until killed.
-     - ngspice's d_cosim with Icarus runs the simulation in a second thread
-       and can deadlock while handing over to it; both threads were found
-       waiting on a futex with the Verilog thread at zero CPU time.
-     - The converter bench watches the CPU time of its ngspice run, kills a
-       run that has used none for 60 s and starts it again, three starts at
-       most. It prints the number of restarts.
+     - ngspice lowercases the d_cosim model line, so the absolute path of the
+       compiled controller in a folder with capitals was not found. Icarus
+       printed "Unable to open input file" and the run either hung with both
+       threads asleep or went on with no controller.
+     - The bench names the compiled controller relative to the run folder,
+       fails on that message, and fails a run whose CPU time stops growing
+       for 120 s rather than waiting for its time-out.
    * - The controller stayed unknown in the transistor run.
      - rst_n held low from time zero gives no falling edge, so the
        asynchronous reset only acts on clock edges.
