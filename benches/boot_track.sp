@@ -84,7 +84,7 @@ Xdac top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd
 + t7_6 t7_5 t7_4 t7_3 t7_2 t7_1 t7_0 t6_6 t6_5 t6_4 t6_3 t6_2 t6_1 t6_0
 + t5_6 t5_5 t5_4 t5_3 t5_2 t5_1 t5_0
 + vss cdac
-Xpreamp top vref rst az outp outn ibias vdd vss preamp
+Xpreamp top vref rst az 0 outp outn ibias vdd vss preamp
 Xbias ibias vdd vss bias
 
 .options reltol=1e-4

@@ -59,7 +59,7 @@ xcdac4 top plate sky130_fd_pr__cap_mim_m3_1 w={cdac_side} l={cdac_side}
 xcstatic top 0 sky130_fd_pr__cap_mim_m3_1 w={cstatic_side} l={cstatic_side}
 
 xbias ibias vdd_bias 0 bias
-xpreamp top vref rst az outp outn ibias vdd_preamp 0 preamp
+xpreamp top vref rst az 0 outp outn ibias vdd_preamp 0 preamp
 xlatch outn outp clk_cmp cmp vdd_latch 0 latch
 .ic v(xlatch.q)=0 v(xlatch.q_b)={vdd}
 

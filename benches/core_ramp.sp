@@ -20,7 +20,7 @@ xbuf_rst rst_source 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 xbuf_az az_source 0 0 vdd vdd az sky130_fd_sc_hd__buf_2
 
 * drivers released, trims at mid-scale
-xcore vin vref trk rst az 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0
+xcore vin vref trk rst az 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0
 + 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 cmp vdd 0 core
 
 .control

@@ -30,7 +30,7 @@ xcdac4 top plate sky130_fd_pr__cap_mim_m3_1 w={cdac_side} l={cdac_side}
 xcstatic top 0 sky130_fd_pr__cap_mim_m3_1 w={cstatic_side} l={cstatic_side}
 
 xbias ibias vdd 0 bias
-xpreamp top vref rst az outp outn ibias vdd 0 preamp
+xpreamp top vref rst az 0 outp outn ibias vdd 0 preamp
 xlatch outn outp 0 cmp vdd 0 latch
 .ic v(xlatch.q)=0 v(xlatch.q_b)={vdd}
 

@@ -14,7 +14,7 @@ vaz az 0 {clamped*vdd}
 vclk clk_cmp 0 0
 
 xbias ibias vdd 0 bias
-xpreamp top vref rst az outp outn ibias vdd 0 preamp
+xpreamp top vref rst az 0 outp outn ibias vdd 0 preamp
 xlatch outn outp clk_cmp cmp vdd 0 latch
 
 .control

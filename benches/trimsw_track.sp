@@ -26,7 +26,7 @@ Xdac top b9 vss vss vss vss vss vss vss vss vss vss
 + t9_6 t9_5 vss vss vss vss t9_0
 + vss vss vss vss vss vss vss  vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss  vss vss vss vss vss vss vss vss cdac
-Xpreamp top vref rst rst outp outn ibias vdd vss preamp
+Xpreamp top vref rst rst 0 outp outn ibias vdd vss preamp
 Xbias ibias vdd vss bias
 
 * on-resistance fixture, a second element held 1 mV across

@@ -1,4 +1,4 @@
-.subckt core vin vref trk rst az en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dd trim34 trim33
+.subckt core vin vref trk rst az cal en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dd trim34 trim33
 + trim32 trim31 trim30 trim29 trim28 trim27 trim26 trim25 trim24 trim23 trim22 trim21
 + trim20 trim19 trim18 trim17 trim16 trim15 trim14 trim13 trim12 trim11 trim10 trim9
 + trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk_cmp cmp vdd vss
@@ -63,7 +63,7 @@ xdrvd dd en bd vref vdd vss dacdrv size=1
 
 * comparator
 xbias ibias vdd vss bias
-xpre top vref rst az outp outn ibias vdd vss preamp
+xpre top vref rst az cal outp outn ibias vdd vss preamp
 xlatch outn outp clk_cmp cmp vdd vss latch
 
 .ends core

@@ -8,6 +8,7 @@ C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=top}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vref}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=rst}
 C {devices/ipin.sym} -400 -310 0 0 {name=p4 lab=az}
+C {devices/ipin.sym} -400 -130 0 0 {name=p10 lab=cal}
 C {devices/opin.sym} -400 -280 0 0 {name=p5 lab=outp}
 C {devices/opin.sym} -400 -250 0 0 {name=p6 lab=outn}
 C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=ibias}
