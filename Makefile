@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := boot cdac trimsw dacdrv preamp latch bias
 BUILD := build
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
-CONFIGS := signoff/cupcal.toml
+CONFIGS := signoff/cupcal.toml signoff/cdac.toml
 CORNER ?= tt
 RTL := rtl/cupcal_ctrl.sv
 
@@ -11,7 +11,7 @@ export PDK_ROOT
 
 .PHONY: all netlists rtl run test test-python signoff clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -31,19 +31,19 @@ $(BUILD)/rtl/cupcal_ctrl.json: $(RTL)
 	@mkdir -p $(@D)
 	yosys -q -p "read_slang $<; synth -top cupcal_ctrl; check -assert; write_json $@" > $(BUILD)/rtl/yosys.log
 
-run: netlists rtl
-	signoff sim $(CONFIGS) converter --corner $(CORNER)
+run: netlists rtl layout
+	signoff sim signoff/cupcal.toml converter --corner $(CORNER)
 
-sim-%: netlists rtl
-	signoff sim $(CONFIGS) $* --corner $(CORNER)
+sim-%: netlists rtl layout
+	signoff sim signoff/cupcal.toml $* --corner $(CORNER)
 
 test-python:
 	python3 -m pytest -q tests
 
-signoff: netlists rtl
+signoff: netlists rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: netlists rtl test-python test-ctrl test-ctrl-checks signoff
+test: netlists rtl layout test-python test-ctrl test-ctrl-checks signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -51,6 +51,7 @@ clean:
 	rm -rf $(BUILD)
 
 include mk/ctrl.mk
+include mk/records.mk
 
 # block benches of the design review, outside CI
 BLOCK_BENCHES := core_ramp preamp_gain preamp_recovery comparator_conversion comparator_offset \
@@ -60,10 +61,26 @@ BLOCK_BENCHES := core_ramp preamp_gain preamp_recovery comparator_conversion com
 
 blocks: netlists preamp-noise
 	@for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold; do \
-		signoff sim $(CONFIGS) $$bench --corner $$corner || exit 1; done; done
+		signoff sim signoff/cupcal.toml $$bench --corner $$corner || exit 1; done; done
 
 core-ramp: netlists
-	for corner in tt ss_cold; do signoff sim $(CONFIGS) core_ramp --corner $$corner; done
+	for corner in tt ss_cold; do signoff sim signoff/cupcal.toml core_ramp --corner $$corner; done
 
 preamp-noise: netlists
-	for corner in tt ff_hot; do signoff sim $(CONFIGS) preamp_noise --corner $$corner; done
+	for corner in tt ff_hot; do signoff sim signoff/cupcal.toml preamp_noise --corner $$corner; done
+
+# drawn DAC and its picture
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout
+
+# magic exits 0 after a script error, so the GDS is removed first and must reappear
+layout:
+	@mkdir -p $(BUILD)/layout
+	@rm -f $(BUILD)/layout/cdac.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac.tcl < /dev/null > /dev/null
+	@test -s $(BUILD)/layout/cdac.gds || { echo "layout/cdac.tcl wrote no cdac.gds"; exit 1; }
+
+doc/cdac_layout.png: layout scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/layout/cdac.gds $@

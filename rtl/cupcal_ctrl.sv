@@ -7,6 +7,7 @@ module cupcal_ctrl (
     output logic        trk,
     output logic        rst,
     output logic        az,
+    output logic        cal,
     output logic        en,
     output logic [9:0]  d,
     output logic        dd,
@@ -23,6 +24,7 @@ module cupcal_ctrl (
   localparam logic [6:0] MID_WORD = 7'd64;
   localparam logic [2:0] TOP_CAPACITOR = 3'd4;
   localparam logic [9:0] MSB_TRIAL = 10'b1000000000;
+  localparam logic [9:0] PRECHARGE = 10'b1111111111;
 
   // cycle is the index of the clock cycle in progress. It advances at every
   // falling edge, so r_n and f_n of cycle n both see cycle == n.
@@ -39,7 +41,12 @@ module cupcal_ctrl (
   logic fire;
   logic rst_hold;
   logic rst_gate;
+  logic en_hold;
+  logic en_gate;
+  logic trk_hold;
+  logic trk_gate;
   logic have_code;
+  logic [9:0] code;
 
   // search step
   logic [6:0] trial_mask;
@@ -90,7 +97,8 @@ module cupcal_ctrl (
       trial_bit  <= 3'd6;
       first_word <= 7'd0;
       words      <= {5{MID_WORD}};
-      en         <= 1'b0;
+      en_hold    <= 1'b0;
+      trk_hold   <= 1'b0;
       d          <= 10'd0;
       dd         <= 1'b0;
       az         <= 1'b1;
@@ -98,33 +106,35 @@ module cupcal_ctrl (
       fire       <= 1'b0;
       cal_done   <= 1'b0;
       have_code  <= 1'b0;
+      code       <= 10'd0;
     end else begin
       cycle <= cycle + 4'd1;
 
       case (mode)
         HOLD: begin
           if (cycle == 4'd15) begin
-            mode  <= CALIBRATE;
-            cycle <= 4'd0;
-            en    <= 1'b1;
-            d     <= plate_mask;
-            dd    <= 1'b0;
+            mode    <= CALIBRATE;
+            cycle   <= 4'd0;
+            en_hold <= 1'b1;
+            d       <= plate_mask;
+            dd      <= 1'b0;
           end
         end
 
+        // five cycles a comparison, so that the band-limited preamp settles
         CALIBRATE: begin
           case (cycle)
-            4'd0: begin
-              rst_hold <= 1'b0;
-              az       <= 1'b0;
+            4'd0: rst_hold <= 1'b0;
+
+            4'd1: az <= 1'b0;
+
+            4'd2: begin
+              d  <= pass ? plate_mask : plate_mask - 10'd1;
+              dd <= !pass;
             end
 
-            // configuration b, then fire at the next rising edge
-            4'd1: begin
-              d    <= pass ? plate_mask : plate_mask - 10'd1;
-              dd   <= !pass;
-              fire <= 1'b1;
-            end
+            // fire at the next rising edge
+            4'd3: fire <= 1'b1;
 
             default: begin
               cycle    <= 4'd0;
@@ -150,10 +160,10 @@ module cupcal_ctrl (
                 trial_bit        <= 3'd6;
 
                 if (capacitor == TOP_CAPACITOR) begin
+                  // ends as a frame ends, every plate on vref
                   mode     <= CONVERT;
-                  en       <= 1'b0;
-                  d        <= 10'd0;
-                  dd       <= 1'b0;
+                  d        <= PRECHARGE;
+                  dd       <= 1'b1;
                   cal_done <= 1'b1;
                 end else begin
                   capacitor <= next_capacitor;
@@ -167,22 +177,32 @@ module cupcal_ctrl (
 
         default: begin
           case (cycle)
+            4'd0: begin
+              en_hold  <= 1'b0;
+              trk_hold <= 1'b1;
+            end
+
             // az falls while rst still holds the top plate, so the stored
             // zero is taken before the sampling switches open
             4'd3: az <= 1'b0;
 
-            4'd4: rst_hold <= 1'b0;
-
-            4'd5: begin
-              en   <= 1'b1;
-              d    <= MSB_TRIAL;
-              dd   <= 1'b0;
-              fire <= 1'b1;
+            4'd4: begin
+              rst_hold <= 1'b0;
+              trk_hold <= 1'b0;
             end
 
+            4'd5: begin
+              en_hold <= 1'b1;
+              d       <= MSB_TRIAL;
+              dd      <= 1'b0;
+              fire    <= 1'b1;
+            end
+
+            // plates go to vref with the top in reset until en falls at r0
             4'd15: begin
-              d         <= decided_code;
-              en        <= 1'b0;
+              code      <= decided_code;
+              d         <= PRECHARGE;
+              dd        <= 1'b1;
               rst_hold  <= 1'b1;
               az        <= 1'b1;
               fire      <= 1'b0;
@@ -202,8 +222,9 @@ module cupcal_ctrl (
   // rising edge outputs
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      trk      <= 1'b0;
       rst_gate <= 1'b1;
+      en_gate  <= 1'b1;
+      trk_gate <= 1'b1;
       valid    <= 1'b0;
       dout     <= 10'd0;
     end else begin
@@ -219,18 +240,23 @@ module cupcal_ctrl (
       if (mode == CONVERT) begin
         case (cycle)
           4'd0: begin
-            trk   <= 1'b1;
-            valid <= have_code;
+            en_gate <= 1'b0;
+            valid   <= have_code;
             if (have_code)
-              dout <= d;
+              dout <= code;
           end
 
+          4'd1: en_gate <= 1'b1;
+
           4'd4: begin
-            trk      <= 1'b0;
+            trk_gate <= 1'b0;
             rst_gate <= 1'b0;
           end
 
-          4'd5: rst_gate <= 1'b1;
+          4'd5: begin
+            trk_gate <= 1'b1;
+            rst_gate <= 1'b1;
+          end
 
           default: ;
         endcase
@@ -238,15 +264,18 @@ module cupcal_ctrl (
     end
   end
 
-  // rst rises on a falling edge and falls on a rising edge, so it is the
-  // and of one flop from each side. The two never change on the same edge,
-  // which keeps rst free of glitches.
+  // Each of rst, en and trk is the and of a falling edge flop and a rising
+  // edge flop. The two never change on the same edge, so the outputs stay
+  // free of glitches.
   assign rst = rst_hold & rst_gate;
+  assign en  = en_hold & en_gate;
+  assign trk = trk_hold & trk_gate;
 
   // fire only changes while clk is low
   assign clk_cmp = clk & fire;
 
+  assign cal   = !cal_done;
   assign trim  = words;
-  assign track = trk;
+  assign track = trk_hold;
 
 endmodule

@@ -6,6 +6,7 @@ import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import devices
 import measure
 import spice
 
@@ -13,34 +14,70 @@ PERIOD_NS = 312.5
 FIRST_EDGE_NS = 100.5
 RELEASE_NS = 1117.0
 CODES = (51, 358, 665, 972)
-CONTROLS = (["trk", "rst", "az", "en"] + [f"d{bit}" for bit in range(9, -1, -1)] + ["dd"]
+CONTROLS = (["trk", "rst", "az", "cal", "en"] + [f"d{bit}" for bit in range(9, -1, -1)] + ["dd"]
             + [f"trim{bit}" for bit in range(34, -1, -1)] + ["clk_cmp"])
 RTL = ["rtl/cupcal_ctrl.sv", "benches/cosim/ctrl_cosim.sv"]
 STALL_SECONDS = 120
+DUTY = 0.5
+STRESSED = {"boot": None, "dacdrv": None, "trimsw": None,
+            "preamp": {"xmreset", "xmreset_dummy"}}
+PLATES = [f"b{bit}" for bit in range(5)] + ["bd"]
+TRIMMED_PLATES = [f"b{bit}" for bit in range(5, 10)]
 
 
-def compile_controller(root, folder):
+def options():
+    """Settings of the recorded runs, from the environment; the defaults are the signoff run's."""
+    codes = os.environ.get("CUPCAL_CODES", "")
+    chosen = {
+        "codes": tuple(int(code) for code in codes.split(",")) if codes else CODES,
+        "duty": float(os.environ.get("CUPCAL_DUTY", DUTY)),
+        "ramp_ns": 1000.0 * float(os.environ.get("CUPCAL_RAMP_US", "0")),
+        "release_v": float(os.environ.get("CUPCAL_RELEASE_V", "0")),
+    }
+    if not 0.45 <= chosen["duty"] <= 0.55:
+        raise ValueError(f"clock duty {chosen['duty']} outside 45 to 55 %")
+    if any(not 0 <= code < 1024 for code in chosen["codes"]):
+        raise ValueError(f"codes {chosen['codes']} outside 0 to 1023")
+    return chosen
+
+
+def release_ns(vdd, ramp_ns, release_v):
+    """rst_n rises RELEASE_NS after a DC start, or when a ramping vdd reaches release_v."""
+    if ramp_ns <= 0:
+        return RELEASE_NS
+    if not 0 < release_v <= vdd:
+        raise ValueError(f"release at {release_v} V on a ramp to {vdd} V")
+    return ramp_ns * release_v / vdd
+
+
+def compile_controller(root, folder, defines=()):
     sources = [os.path.join(root, path) for path in RTL]
+    flags = [f"-D{name}" for name in defines]
     cosim = os.path.join(folder, "ctrl_cosim.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", cosim] + sources, check=True)
+    subprocess.run(["iverilog", "-g2012"] + flags + ["-o", cosim] + sources, check=True)
     timing = os.path.join(folder, "ctrl_timing.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", timing,
+    subprocess.run(["iverilog", "-g2012"] + flags + ["-o", timing,
                     os.path.join(root, "benches/cosim/ctrl_timing_tb.sv")] + sources, check=True)
     return cosim, timing
 
 
-def sample_instants(timing, stop_ns):
+def frame_events(timing, stop_ns, duty=DUTY, release=RELEASE_NS):
+    """Sample instants and track falls of the controller for the bench's clock."""
     result = subprocess.run(["vvp", "-n", timing, f"+first_edge_ns={FIRST_EDGE_NS}",
-                             f"+period_ns={PERIOD_NS}", f"+high_ns={PERIOD_NS / 2}",
-                             f"+release_ns={RELEASE_NS}", f"+stop_ns={stop_ns}"],
+                             f"+period_ns={PERIOD_NS}", f"+high_ns={PERIOD_NS * duty}",
+                             f"+release_ns={release}", f"+stop_ns={stop_ns}"],
                             capture_output=True, text=True, check=True)
-    return [float(line.split()[2]) for line in result.stdout.splitlines()
-            if line.startswith("event sample")]
+    events = {"sample": [], "track_fall": []}
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "event" and fields[1] in events:
+            events[fields[1]].append(float(fields[2]))
+    return events
 
 
-def input_schedule(samples, vref):
+def input_schedule(samples, vref, codes=CODES):
     """Piecewise-linear input that holds each level across its sample instant."""
-    levels = [(code + 0.5) * vref / 1024 for code in CODES]
+    levels = [(code + 0.5) * vref / 1024 for code in codes]
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
         step = samples[index - 1] + 2000.0
@@ -48,8 +85,15 @@ def input_schedule(samples, vref):
     return levels, points
 
 
-def deck(settings, cosim, points, stop_ns, window):
-    vdd = settings["vdd"]
+def deck(settings, cosim, points, stop_ns, window, saved=(), duty=DUTY, ramp_ns=0.0,
+         release=RELEASE_NS):
+    vdd, vref = settings["vdd"], settings["vref"]
+    high_ns = PERIOD_NS * duty
+    if ramp_ns > 0:
+        supply = f"pwl(0 0 {ramp_ns:.1f}n {vdd})"
+        reference = f"pwl(0 0 {ramp_ns * vref / vdd:.1f}n {vref})"
+    else:
+        supply, reference = f"{vdd}", f"{vref}"
     pwl = " ".join(f"{t:.1f}n {v:.6f}" for t, v in points)
     digital = " ".join("x" + name for name in CONTROLS)
     analog = " ".join("a" + name for name in CONTROLS)
@@ -60,9 +104,9 @@ def deck(settings, cosim, points, stop_ns, window):
         f".include {settings['root']}/spice/core.spice",
         "",
         "* supplies and reference",
-        f"vdd vdd 0 {vdd}",
-        f"vdig vdig 0 {vdd}",
-        f"vrefsource vref_source 0 {settings['vref']}",
+        f"vdd vdd 0 {supply}",
+        f"vdig vdig 0 {supply}",
+        f"vrefsource vref_source 0 {reference}",
         "rref vref_source vref 2",
         "cref vref 0 100n",
         "",
@@ -71,8 +115,8 @@ def deck(settings, cosim, points, stop_ns, window):
         "rin vin_source vin 100",
         "",
         "* clock and reset",
-        f"vclk clk 0 pulse(0 {vdd} {FIRST_EDGE_NS - 0.5}n 1n 1n {PERIOD_NS / 2 - 1}n {PERIOD_NS}n)",
-        f"vrstn rstn 0 pwl(0 0 {RELEASE_NS - 0.5}n 0 {RELEASE_NS + 0.5}n {vdd})",
+        f"vclk clk 0 pulse(0 {vdd} {FIRST_EDGE_NS - 0.5}n 1n 1n {high_ns - 1}n {PERIOD_NS}n)",
+        f"vrstn rstn 0 pwl(0 0 {release - 0.5:.1f}n 0 {release + 0.5:.1f}n {vdd})",
         "",
         "* controller rtl",
         "abridgein [clk rstn cmp] [xclk xrstn xcmp] bridgein",
@@ -88,15 +132,18 @@ def deck(settings, cosim, points, stop_ns, window):
     ]
     for name in CONTROLS:
         lines.append(f"xbuf_{name} a{name} 0 0 vdig vdig {name} sky130_fd_sc_hd__buf_2")
-    ports = " ".join(["vin", "vref"] + CONTROLS[:-1] + ["clk_cmp", "cmp", "vdd", "0"])
     lines += [
         "",
-        f"xcore {ports} core",
+        f"xcore {' '.join(core_nets())} core",
         "",
+        # klu is about a tenth faster here, and the deck runs no .noise
+        ".options klu",
         ".control",
         "set num_threads=1",
-        "save vin vref cmp i(vdd)",
-        f"tran 2n {stop_ns:.1f}n",
+        "set filetype=binary",
+        "save vin vref cmp i(vdd) " + " ".join(saved),
+        f"tran 10n {stop_ns:.1f}n",
+        "write waves.raw",
         f"meas tran idd_average avg i(vdd) from={window[0]:.1f}n to={window[1]:.1f}n",
         "let idd_analog_ua = -1e6 * idd_average",
         "print idd_analog_ua",
@@ -107,42 +154,82 @@ def deck(settings, cosim, points, stop_ns, window):
     return "\n".join(lines) + "\n"
 
 
+def core_nets():
+    return ["vin", "vref"] + CONTROLS[:-1] + ["clk_cmp", "cmp", "vdd", "0"]
+
+
+def stressed_devices(settings):
+    """The transistors whose terminal voltages the run must keep within rating."""
+    with open(settings["netlist"]) as handle:
+        netlist = handle.read()
+    with open(os.path.join(settings["root"], "spice/core.spice")) as handle:
+        core = handle.read()
+    return devices.core_devices(netlist, core, core_nets(), STRESSED)
+
+
+def saved_nodes(stressed):
+    plates = [f"xcore.{net}" for net in PLATES + TRIMMED_PLATES]
+    return sorted(set(devices.nodes(stressed)) | set(plates))
+
+
+def report_stress(stressed, raw_path):
+    """Print the largest device voltage and the lowest plates over the whole run."""
+    vectors = devices.read_raw(raw_path)
+    peak, name, pair = devices.worst_device(stressed, vectors)
+    plate, plate_net = devices.lowest(vectors, [f"xcore.{net}" for net in PLATES])
+    trimmed, trimmed_net = devices.lowest(vectors, [f"xcore.{net}" for net in TRIMMED_PLATES])
+    print(f"device_peak_v = {peak:.3f}")
+    print(f"plate_min_v = {plate:.3f}")
+    print(f"trimmed_plate_min_v = {trimmed:.3f}")
+    print(f"worst device {name} v{pair}, lowest plates {plate_net} and {trimmed_net}")
+
+
 def main():
     started = time.process_time()
     try:
         settings = spice.environment()
         folder = settings["dir"]
+        chosen = options()
+        codes_wanted = chosen["codes"]
+        release = release_ns(settings["vdd"], chosen["ramp_ns"], chosen["release_v"])
         cosim, timing = compile_controller(settings["root"], folder)
-        samples = sample_instants(timing, 100000.0)
-        if len(samples) < len(CODES):
-            spice.fail(f"controller took only {len(samples)} samples in 100 us")
-        levels, points = input_schedule(samples, settings["vref"])
-        # fourth code loads at r0 of the fifth frame, twelve cycles after its sample
-        stop_ns = samples[len(CODES) - 1] + 13 * PERIOD_NS + 200.0
-        window = (samples[0] - 4 * PERIOD_NS, samples[len(CODES) - 1] + 12 * PERIOD_NS)
+        samples = frame_events(timing, 200000.0, chosen["duty"], release)["sample"]
+        if len(samples) < len(codes_wanted):
+            spice.fail(f"controller took only {len(samples)} samples in 200 us")
+        stressed = stressed_devices(settings)
+        levels, points = input_schedule(samples, settings["vref"], codes_wanted)
+        # the last code loads at r0 of the next frame, twelve cycles after its sample
+        last = samples[len(codes_wanted) - 1]
+        stop_ns = last + 13 * PERIOD_NS + 200.0
+        window = (samples[0] - 4 * PERIOD_NS, last + 12 * PERIOD_NS)
         deck_path = os.path.join(folder, "converter.cir")
         with open(deck_path, "w") as handle:
-            handle.write(deck(settings, cosim, points, stop_ns, window))
+            handle.write(deck(settings, cosim, points, stop_ns, window, saved_nodes(stressed),
+                              chosen["duty"], chosen["ramp_ns"], release))
         text = spice.run(deck_path, os.path.join(folder, "converter.log"), timeout=3000,
                          stall=STALL_SECONDS)
-    except (spice.SimulationError, subprocess.CalledProcessError) as error:
+    except (spice.SimulationError, subprocess.CalledProcessError, ValueError, OSError) as error:
         spice.fail(str(error))
 
     events = measure.controller_events(text)
     codes = [code for code, _ in events["code"]]
-    if len(codes) < len(CODES):
+    if len(codes) < len(codes_wanted):
         spice.fail(f"only {len(codes)} codes came out of the transistor run")
     ideal = [measure.ideal_code(level, settings["vref"]) for level in levels]
     for index, (code, target) in enumerate(zip(codes, ideal)):
         print(f"code_{index + 1} = {code}")
         print(f"ideal_{index + 1} = {target}")
-    print(f"code_error_lsb = {measure.worst_code_error(codes[:len(CODES)], ideal)}")
+    print(f"code_error_lsb = {measure.worst_code_error(codes[:len(codes_wanted)], ideal)}")
     current = spice.figures(text).get("idd_analog_ua")
     if current is None:
         spice.fail("the supply current was not measured")
     print(f"idd_analog_ua = {current:.2f}")
     for capacitor, word in zip(range(9, 4, -1), events["trim"]):
         print(f"trim_c{capacitor} = {word}")
+    try:
+        report_stress(stressed, os.path.join(folder, "waves.raw"))
+    except (ValueError, OSError) as error:
+        spice.fail(str(error))
     print(f"cpu_s = {time.process_time() - started + measure.child_cpu_seconds():.1f}")
 
 

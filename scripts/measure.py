@@ -22,7 +22,7 @@ def worst_code_error(codes, ideal):
 
 def controller_events(text):
     """Codes, sample instants and trim words that the controller logged in a run."""
-    events = {"code": [], "sample": [], "trim": []}
+    events = {"code": [], "sample": [], "track_fall": [], "trim": []}
     for line in text.splitlines():
         fields = line.split()
         if len(fields) < 2 or fields[0] != "event":
@@ -30,8 +30,8 @@ def controller_events(text):
         kind = fields[1]
         if kind == "code" and len(fields) == 4:
             events["code"].append((int(fields[2]), float(fields[3])))
-        elif kind == "sample" and len(fields) == 3:
-            events["sample"].append(float(fields[2]))
+        elif kind in ("sample", "track_fall") and len(fields) == 3:
+            events[kind].append(float(fields[2]))
         elif kind == "trim" and len(fields) == 8:
             events["trim"] = [int(word) for word in fields[2:7]]
         else:

@@ -55,6 +55,7 @@ def test_controller_events():
     text = "\n".join([
         "event trim 61 62 63 64 65 71663.000",
         "event sample 72913.000",
+        "event track_fall 73069.250",
         "other line",
         "event code 51 76975.500",
         "event code 358 81975.500",
@@ -62,6 +63,7 @@ def test_controller_events():
     events = measure.controller_events(text)
     assert events["trim"] == [61, 62, 63, 64, 65]
     assert events["sample"] == [72913.0]
+    assert events["track_fall"] == [73069.25]
     assert events["code"] == [(51, 76975.5), (358, 81975.5)]
 
 
@@ -70,6 +72,10 @@ def test_controller_events_garbled():
         measure.controller_events("event code 51")
     with pytest.raises(ValueError):
         measure.controller_events("event trim 1 2 3 71663.000")
+    with pytest.raises(ValueError):
+        measure.controller_events("event track_fall")
+    with pytest.raises(ValueError):
+        measure.controller_events("event track_rise 73069.250")
 
 
 def test_balanced_array():

@@ -10,6 +10,7 @@ module ctrl_cosim (
     output logic        trk,
     output logic        rst,
     output logic        az,
+    output logic        cal,
     output logic        en,
     output logic [9:0]  d,
     output logic        dd,
@@ -34,6 +35,29 @@ module ctrl_cosim (
 
   always @(negedge trk)
     if (rst_n) $display("event sample %0.3f", $realtime);
+
+  always @(negedge track)
+    if (rst_n) $display("event track_fall %0.3f", $realtime);
+
+`ifdef SHORT_CALIBRATION
+  // Frame benches calibrate C9 alone, in one comparison. The search state is
+  // set to the last step of the exchanged pass while the controller holds
+  // after reset, with the first pass's word at mid-scale, so every trim word
+  // stays at 64.
+  initial begin
+    @(posedge rst_n);
+    #1;
+    force controller.capacitor = 3'd4;
+    force controller.pass = 1'b1;
+    force controller.trial_bit = 3'd0;
+    force controller.first_word = 7'd64;
+    #1;
+    release controller.capacitor;
+    release controller.pass;
+    release controller.trial_bit;
+    release controller.first_word;
+  end
+`endif
 
   always @(posedge clk) begin
     if (valid) $display("event code %0d %0.3f", dout, $realtime);

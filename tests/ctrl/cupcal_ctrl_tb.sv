@@ -5,30 +5,32 @@ module cupcal_ctrl_tb;
   localparam real HALF_PERIOD = 156.25;
   localparam int  HOLD_CYCLES = 16;
   localparam int  COMPARISONS = 70;
-  localparam int  CAL_CYCLES = HOLD_CYCLES + 3 * COMPARISONS;
-  localparam int  CAPACITOR_CYCLES = 42;
+  localparam int  COMPARISON_CYCLES = 5;
+  localparam int  CAL_CYCLES = HOLD_CYCLES + COMPARISON_CYCLES * COMPARISONS;
+  localparam int  CAPACITOR_CYCLES = 14 * COMPARISON_CYCLES;
   localparam int  FRAME_CYCLES = 16;
   localparam logic [34:0] MID_TRIM = {5{7'd64}};
   localparam logic [9:0]  MSB_TRIAL = 10'b1000000000;
+  localparam logic [9:0]  PRECHARGE = 10'b1111111111;
 
   // calibration sweep, narrowed by +sweep_points for quick runs
   localparam real SWEEP_LOW = 16.0;
   localparam real SWEEP_STEP = 0.05;
   int sweep_points;
 
-  // the sweep runs for about 0.28 s of simulated time
-  localparam real WATCHDOG_NS = 4.0e8;
+  // the sweep runs for about 0.46 s of simulated time
+  localparam real WATCHDOG_NS = 8.0e8;
 
   logic        clk;
   logic        rst_n;
   logic        clock_on;
   logic        cmp;
-  logic        trk, rst, az, en, dd, clk_cmp, valid, cal_done, track;
+  logic        trk, rst, az, cal, en, dd, clk_cmp, valid, cal_done, track;
   logic [9:0]  d, dout;
   logic [34:0] trim;
 
   cupcal_ctrl dut (
-      .clk, .rst_n, .cmp, .trk, .rst, .az, .en, .d, .dd, .trim,
+      .clk, .rst_n, .cmp, .trk, .rst, .az, .cal, .en, .d, .dd, .trim,
       .clk_cmp, .dout, .valid, .cal_done, .track
   );
 
@@ -98,7 +100,7 @@ module cupcal_ctrl_tb;
   // expected outputs just after an edge of cycle g, counted from release.
   // e_stored marks the trim bits that must hold stored words and e_free the
   // bits of the word under search. Other trim bits must be at mid-scale.
-  logic        e_trk, e_rst, e_az, e_en, e_clk_cmp, e_valid, e_cal_done, e_dd;
+  logic        e_trk, e_track, e_rst, e_az, e_en, e_clk_cmp, e_valid, e_cal_done, e_dd;
   logic [9:0]  e_d;
   logic [34:0] e_stored, e_free;
   bit          e_check_d, e_dout_load;
@@ -108,6 +110,7 @@ module cupcal_ctrl_tb;
     bit pass;
 
     e_trk = 0;
+    e_track = 0;
     e_rst = 1;
     e_az = 1;
     e_en = 0;
@@ -127,28 +130,27 @@ module cupcal_ctrl_tb;
         {e_d, e_dd} = configuration(0, 1);
       end
     end else if (g < CAL_CYCLES) begin
-      q = (g - HOLD_CYCLES) / 3;
-      p = (g - HOLD_CYCLES) % 3;
+      q = (g - HOLD_CYCLES) / COMPARISON_CYCLES;
+      p = (g - HOLD_CYCLES) % COMPARISON_CYCLES;
       c = q / 14;
       pass = (q / 7) % 2;
 
       e_en = 1;
-      e_rst = p == 2 && !rising;
-      e_az = (p == 0 && rising) || (p == 2 && !rising);
-      e_clk_cmp = p == 2 && rising;
-      if (p == 0 || (p == 1 && rising))
+      e_rst = p == 4 && !rising;
+      e_az = p == 0 || (p == 1 && rising) || (p == 4 && !rising);
+      e_clk_cmp = p == 4 && rising;
+      if (p < 2 || (p == 2 && rising))
         {e_d, e_dd} = configuration(c, !pass);
       else
         {e_d, e_dd} = configuration(c, pass);
       e_stored = (35'd1 << (7 * c)) - 35'd1;
       e_free = 35'h7f << (7 * c);
 
-      if (p == 2 && !rising) begin
+      if (p == 4 && !rising) begin
         next = q + 1;
         if (next == COMPARISONS) begin
-          e_en = 0;
-          e_d = 10'd0;
-          e_dd = 0;
+          e_d = PRECHARGE;
+          e_dd = 1;
           e_cal_done = 1;
           e_stored = {35{1'b1}};
           e_free = 35'd0;
@@ -165,20 +167,32 @@ module cupcal_ctrl_tb;
       n = (g - CAL_CYCLES) % FRAME_CYCLES;
       e_cal_done = 1;
       e_stored = {35{1'b1}};
-      e_trk = n < 4;
       e_valid = n == 0 && frame >= 1;
       e_check_d = 0;
       if (rising) begin
+        e_trk = n >= 1 && n <= 3;
+        e_track = n >= 1 && n <= 4;
         e_rst = n < 4;
         e_az = n <= 3;
         e_en = n >= 6;
         e_clk_cmp = n >= 6;
         e_dout_load = e_valid;
+        e_dd = n <= 5;
+        if (n <= 5) begin
+          e_check_d = 1;
+          e_d = PRECHARGE;
+        end
       end else begin
+        e_trk = n <= 3;
+        e_track = n <= 3;
         e_rst = n < 4 || n == 15;
         e_az = n < 3 || n == 15;
-        e_en = n >= 5 && n <= 14;
-        if (n == 5) begin
+        e_en = n >= 5;
+        e_dd = n <= 4 || n == 15;
+        if (n <= 4 || n == 15) begin
+          e_check_d = 1;
+          e_d = PRECHARGE;
+        end else if (n == 5) begin
           e_check_d = 1;
           e_d = MSB_TRIAL;
         end
@@ -200,7 +214,7 @@ module cupcal_ctrl_tb;
       for (int edge_index = 0; edge_index < 2; edge_index++) begin
         expect_at(g, edge_index);
         table_expected[2*g + edge_index] = {e_trk, e_rst, e_az, e_en, e_d, e_dd, MID_TRIM,
-                                            e_clk_cmp, 10'd0, e_valid, e_cal_done, e_trk};
+                                            e_clk_cmp, 10'd0, e_valid, e_cal_done, e_track};
         table_mask[2*g + edge_index] = {4'hf, e_check_d ? 10'h3ff : 10'h000, 1'b1, ~e_free, 1'b1,
                                         e_dout_load ? 10'h000 : 10'h3ff, 3'b111};
         table_stored[2*g + edge_index] = e_stored;
@@ -252,14 +266,28 @@ module cupcal_ctrl_tb;
     end
   endtask
 
+  // cal stays outside the 64-bit output word
+  task automatic check_cal(string where, logic expected);
+    if (cal !== expected) begin
+      schedule_errors++;
+      if (reported_errors < 8) begin
+        reported_errors++;
+        $display("  mismatch at %s (%0t): cal=%b", where, $time, cal);
+      end
+    end
+  endtask
+
   task automatic count_sample();
     samples++;
     if ($isunknown(outputs))
       unknown_bits += count_unknown(outputs);
+    if ($isunknown(cal))
+      unknown_bits++;
   endtask
 
   task automatic check_reset_state(string where);
     compare(where, {1'b0, 1'b1, 1'b1, 1'b0, 10'd0, 1'b0, MID_TRIM, 1'b0, 10'd0, 3'b000}, {64{1'b1}});
+    check_cal(where, 1'b1);
     last_dout = 10'd0;
     stored_trim = MID_TRIM;
   endtask
@@ -279,8 +307,8 @@ module cupcal_ctrl_tb;
 
     // keep each word as it is stored
     if (!rising && cycle_index >= HOLD_CYCLES && cycle_index < CAL_CYCLES
-        && (cycle_index - HOLD_CYCLES) % 3 == 2) begin
-      q = (cycle_index - HOLD_CYCLES) / 3;
+        && (cycle_index - HOLD_CYCLES) % COMPARISON_CYCLES == COMPARISON_CYCLES - 1) begin
+      q = (cycle_index - HOLD_CYCLES) / COMPARISON_CYCLES;
       if (q % 14 == 13)
         stored_trim[7*(q/14) +: 7] = trim[7*(q/14) +: 7];
     end
@@ -297,6 +325,7 @@ module cupcal_ctrl_tb;
 
     if (((outputs ^ expected) & mask) !== 64'd0)
       compare($sformatf("%s%0d", rising ? "r" : "f", cycle_index), expected, mask);
+    check_cal($sformatf("%s%0d", rising ? "r" : "f", cycle_index), !expected[1]);
 
     if (mask[3] == 1'b0)
       last_dout = dout;
@@ -327,8 +356,8 @@ module cupcal_ctrl_tb;
     cycle_index = 0;
   end
 
-  always @(outputs)
-    if (reset_seen && $isunknown(outputs))
+  always @(outputs or cal)
+    if (reset_seen && ($isunknown(outputs) || $isunknown(cal)))
       unknown_events++;
 
 
@@ -565,7 +594,7 @@ module cupcal_ctrl_tb;
     // reset while clk_cmp is high in the exchanged pass of C7
     model.seed = 11;
     apply_reset(2);
-    fire_cycle = HOLD_CYCLES + 3 * (14 * 2 + 7 + 3) + 2;
+    fire_cycle = HOLD_CYCLES + COMPARISON_CYCLES * (14 * 2 + 7 + 3) + 4;
     repeat (fire_cycle + 1) @(posedge clk);
     #30;
     at_reset = trim;
@@ -620,7 +649,7 @@ module cupcal_ctrl_tb;
     if (unknown_bits != 0 || unknown_events != 0)
       note_error($sformatf("%0d unknown output bits sampled, %0d unknown output events",
                            unknown_bits, unknown_events));
-    finish_case($sformatf("%0d unknown bits in %0d samples of 64 output bits", unknown_bits, samples));
+    finish_case($sformatf("%0d unknown bits in %0d samples of 65 output bits", unknown_bits, samples));
   endtask
 
   // known answers for the helpers and the model
@@ -726,41 +755,47 @@ module cupcal_ctrl_tb;
     expect_at(16, 1);
     expect_true("comparison r0 drops rst", !e_rst && e_az && !e_clk_cmp);
     expect_at(16, 0);
-    expect_true("comparison f0 drops az", !e_rst && !e_az);
+    expect_true("comparison f0 keeps az", !e_rst && e_az);
     expect_at(17, 0);
-    expect_true("comparison f1 lower group high", e_d == 10'b0000011111 && e_dd);
-    expect_at(18, 1);
-    expect_true("comparison r2 fires", e_clk_cmp && !e_rst);
+    expect_true("comparison f1 drops az", !e_rst && !e_az && e_d == 10'b0000100000);
     expect_at(18, 0);
-    expect_true("comparison f2 resets", e_rst && e_az && !e_clk_cmp && e_d == 10'b0000100000);
+    expect_true("comparison f2 lower group high", e_d == 10'b0000011111 && e_dd);
+    expect_at(19, 0);
+    expect_true("comparison f3 no fire yet", !e_clk_cmp && !e_rst);
+    expect_at(20, 1);
+    expect_true("comparison r4 fires", e_clk_cmp && !e_rst);
+    expect_at(20, 0);
+    expect_true("comparison f4 resets", e_rst && e_az && !e_clk_cmp && e_d == 10'b0000100000);
     expect_at(17, 1);
     expect_true("search word free during a comparison", e_free == 35'h7f && e_stored == 35'd0);
-    expect_at(16 + 3 * 6 + 2, 0);
+    expect_at(16 + 5 * 6 + 4, 0);
     expect_true("exchanged pass starts from mid-scale", e_free == 35'd0 && e_stored == 35'd0);
-    expect_at(16 + 3 * 13 + 2, 0);
+    expect_at(16 + 5 * 13 + 4, 0);
     expect_true("C5 word held from the hand-over", e_free == 35'd0 && e_stored == 35'h7f);
-    expect_at(16 + 3 * 7, 1);
+    expect_at(16 + 5 * 7, 1);
     expect_true("exchanged pass starts lower group high", e_d == 10'b0000011111 && e_dd);
-    expect_at(16 + 3 * 14 + 2, 0);
+    expect_at(16 + 5 * 14 + 4, 0);
     expect_true("hand-over to C6", e_d == 10'b0001000000 && !e_dd);
     expect_at(CAL_CYCLES - 1, 0);
-    expect_true("calibration end", e_cal_done && !e_en && e_rst && e_az);
+    expect_true("calibration ends on vref", e_cal_done && e_en && e_rst && e_az && e_d == PRECHARGE && e_dd);
     expect_at(CAL_CYCLES, 1);
-    expect_true("first frame r0 has no valid", e_trk && e_rst && !e_valid);
+    expect_true("first frame r0 releases the plates", !e_trk && !e_en && e_rst && !e_valid);
+    expect_at(CAL_CYCLES, 0);
+    expect_true("frame f0 starts tracking", e_trk && e_track && !e_en && e_rst);
     expect_at(CAL_CYCLES + FRAME_CYCLES, 1);
     expect_true("second frame r0 has valid", e_valid && e_dout_load);
     expect_at(CAL_CYCLES + 3, 0);
-    expect_true("frame f3 drops az", e_rst && !e_az);
+    expect_true("frame f3 drops az", e_rst && !e_az && e_trk);
     expect_at(CAL_CYCLES + 4, 1);
-    expect_true("frame r4", !e_trk && !e_rst && !e_az);
+    expect_true("frame r4", !e_trk && e_track && !e_rst && !e_az);
     expect_at(CAL_CYCLES + 4, 0);
-    expect_true("frame f4", !e_az && !e_en);
+    expect_true("frame f4", !e_az && !e_en && !e_track);
     expect_at(CAL_CYCLES + 5, 0);
-    expect_true("frame f5", e_en && e_d == MSB_TRIAL && e_check_d);
+    expect_true("frame f5", e_en && e_d == MSB_TRIAL && !e_dd && e_check_d);
     expect_at(CAL_CYCLES + 6, 1);
     expect_true("frame r6 fires", e_clk_cmp);
     expect_at(CAL_CYCLES + 15, 0);
-    expect_true("frame f15", !e_en && e_rst && e_az && !e_clk_cmp);
+    expect_true("frame f15", e_en && e_rst && e_az && !e_clk_cmp && e_d == PRECHARGE && e_dd);
 
     // model: weights, trim order and the sign of a decision
     probe.set_nominal();
