@@ -239,146 +239,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1040 0 0 {name=T5_0 model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} 960 1010 0 0 {name=p139 lab=top}
 C {devices/lab_pin.sym} 960 1070 0 0 {name=p140 lab=t5_0}
 T {1 trim units} 980 1075 0 0 0.2 0.2 {}
-T {wire estimates to substrate: 3 % of each driven net's capacitance for its metal3 plates,} -200 1280 0 0 0.25 0.25 {}
-T {plus 20 fF of routing on a bit net, 10 fF on a trim net and 50 fF on top} -200 1305 0 0 0.25 0.25 {}
-C {devices/capa.sym} 0 1360 0 0 {name=Cwire_b9 value=339.4f m=1}
-C {devices/lab_pin.sym} 0 1330 0 0 {name=p141 lab=b9}
-C {devices/lab_pin.sym} 0 1390 0 0 {name=p142 lab=vss}
-C {devices/capa.sym} 120 1360 0 0 {name=Cwire_b8 value=177.2f m=1}
-C {devices/lab_pin.sym} 120 1330 0 0 {name=p143 lab=b8}
-C {devices/lab_pin.sym} 120 1390 0 0 {name=p144 lab=vss}
-C {devices/capa.sym} 240 1360 0 0 {name=Cwire_b7 value=96.0f m=1}
-C {devices/lab_pin.sym} 240 1330 0 0 {name=p145 lab=b7}
-C {devices/lab_pin.sym} 240 1390 0 0 {name=p146 lab=vss}
-C {devices/capa.sym} 360 1360 0 0 {name=Cwire_b6 value=55.5f m=1}
-C {devices/lab_pin.sym} 360 1330 0 0 {name=p147 lab=b6}
-C {devices/lab_pin.sym} 360 1390 0 0 {name=p148 lab=vss}
-C {devices/capa.sym} 480 1360 0 0 {name=Cwire_b5 value=35.2f m=1}
-C {devices/lab_pin.sym} 480 1330 0 0 {name=p149 lab=b5}
-C {devices/lab_pin.sym} 480 1390 0 0 {name=p150 lab=vss}
-C {devices/capa.sym} 600 1360 0 0 {name=Cwire_b4 value=30.1f m=1}
-C {devices/lab_pin.sym} 600 1330 0 0 {name=p151 lab=b4}
-C {devices/lab_pin.sym} 600 1390 0 0 {name=p152 lab=vss}
-C {devices/capa.sym} 720 1360 0 0 {name=Cwire_b3 value=25.1f m=1}
-C {devices/lab_pin.sym} 720 1330 0 0 {name=p153 lab=b3}
-C {devices/lab_pin.sym} 720 1390 0 0 {name=p154 lab=vss}
-C {devices/capa.sym} 840 1360 0 0 {name=Cwire_b2 value=22.5f m=1}
-C {devices/lab_pin.sym} 840 1330 0 0 {name=p155 lab=b2}
-C {devices/lab_pin.sym} 840 1390 0 0 {name=p156 lab=vss}
-C {devices/capa.sym} 960 1360 0 0 {name=Cwire_b1 value=21.3f m=1}
-C {devices/lab_pin.sym} 960 1330 0 0 {name=p157 lab=b1}
-C {devices/lab_pin.sym} 960 1390 0 0 {name=p158 lab=vss}
-C {devices/capa.sym} 1080 1360 0 0 {name=Cwire_b0 value=20.6f m=1}
-C {devices/lab_pin.sym} 1080 1330 0 0 {name=p159 lab=b0}
-C {devices/lab_pin.sym} 1080 1390 0 0 {name=p160 lab=vss}
-C {devices/capa.sym} 1200 1360 0 0 {name=Cwire_bd value=20.6f m=1}
-C {devices/lab_pin.sym} 1200 1330 0 0 {name=p161 lab=bd}
-C {devices/lab_pin.sym} 1200 1390 0 0 {name=p162 lab=vss}
-C {devices/capa.sym} 1320 1360 0 0 {name=Cwire_top value=50f m=1}
-C {devices/lab_pin.sym} 1320 1330 0 0 {name=p163 lab=top}
-C {devices/lab_pin.sym} 1320 1390 0 0 {name=p164 lab=vss}
-C {devices/capa.sym} 0 1520 0 0 {name=Cwire_t9_6 value=15.1f m=1}
-C {devices/lab_pin.sym} 0 1490 0 0 {name=p165 lab=t9_6}
-C {devices/lab_pin.sym} 0 1550 0 0 {name=p166 lab=vss}
-C {devices/capa.sym} 120 1520 0 0 {name=Cwire_t9_5 value=12.5f m=1}
-C {devices/lab_pin.sym} 120 1490 0 0 {name=p167 lab=t9_5}
-C {devices/lab_pin.sym} 120 1550 0 0 {name=p168 lab=vss}
-C {devices/capa.sym} 240 1520 0 0 {name=Cwire_t9_4 value=11.3f m=1}
-C {devices/lab_pin.sym} 240 1490 0 0 {name=p169 lab=t9_4}
-C {devices/lab_pin.sym} 240 1550 0 0 {name=p170 lab=vss}
-C {devices/capa.sym} 360 1520 0 0 {name=Cwire_t9_3 value=10.6f m=1}
-C {devices/lab_pin.sym} 360 1490 0 0 {name=p171 lab=t9_3}
-C {devices/lab_pin.sym} 360 1550 0 0 {name=p172 lab=vss}
-C {devices/capa.sym} 480 1520 0 0 {name=Cwire_t9_2 value=10.3f m=1}
-C {devices/lab_pin.sym} 480 1490 0 0 {name=p173 lab=t9_2}
-C {devices/lab_pin.sym} 480 1550 0 0 {name=p174 lab=vss}
-C {devices/capa.sym} 600 1520 0 0 {name=Cwire_t9_1 value=10.2f m=1}
-C {devices/lab_pin.sym} 600 1490 0 0 {name=p175 lab=t9_1}
-C {devices/lab_pin.sym} 600 1550 0 0 {name=p176 lab=vss}
-C {devices/capa.sym} 720 1520 0 0 {name=Cwire_t9_0 value=10.1f m=1}
-C {devices/lab_pin.sym} 720 1490 0 0 {name=p177 lab=t9_0}
-C {devices/lab_pin.sym} 720 1550 0 0 {name=p178 lab=vss}
-C {devices/capa.sym} 840 1520 0 0 {name=Cwire_t8_6 value=15.1f m=1}
-C {devices/lab_pin.sym} 840 1490 0 0 {name=p179 lab=t8_6}
-C {devices/lab_pin.sym} 840 1550 0 0 {name=p180 lab=vss}
-C {devices/capa.sym} 960 1520 0 0 {name=Cwire_t8_5 value=12.5f m=1}
-C {devices/lab_pin.sym} 960 1490 0 0 {name=p181 lab=t8_5}
-C {devices/lab_pin.sym} 960 1550 0 0 {name=p182 lab=vss}
-C {devices/capa.sym} 1080 1520 0 0 {name=Cwire_t8_4 value=11.3f m=1}
-C {devices/lab_pin.sym} 1080 1490 0 0 {name=p183 lab=t8_4}
-C {devices/lab_pin.sym} 1080 1550 0 0 {name=p184 lab=vss}
-C {devices/capa.sym} 1200 1520 0 0 {name=Cwire_t8_3 value=10.6f m=1}
-C {devices/lab_pin.sym} 1200 1490 0 0 {name=p185 lab=t8_3}
-C {devices/lab_pin.sym} 1200 1550 0 0 {name=p186 lab=vss}
-C {devices/capa.sym} 1320 1520 0 0 {name=Cwire_t8_2 value=10.3f m=1}
-C {devices/lab_pin.sym} 1320 1490 0 0 {name=p187 lab=t8_2}
-C {devices/lab_pin.sym} 1320 1550 0 0 {name=p188 lab=vss}
-C {devices/capa.sym} 1440 1520 0 0 {name=Cwire_t8_1 value=10.2f m=1}
-C {devices/lab_pin.sym} 1440 1490 0 0 {name=p189 lab=t8_1}
-C {devices/lab_pin.sym} 1440 1550 0 0 {name=p190 lab=vss}
-C {devices/capa.sym} 1560 1520 0 0 {name=Cwire_t8_0 value=10.1f m=1}
-C {devices/lab_pin.sym} 1560 1490 0 0 {name=p191 lab=t8_0}
-C {devices/lab_pin.sym} 1560 1550 0 0 {name=p192 lab=vss}
-C {devices/capa.sym} 1680 1520 0 0 {name=Cwire_t7_6 value=15.1f m=1}
-C {devices/lab_pin.sym} 1680 1490 0 0 {name=p193 lab=t7_6}
-C {devices/lab_pin.sym} 1680 1550 0 0 {name=p194 lab=vss}
-C {devices/capa.sym} 1800 1520 0 0 {name=Cwire_t7_5 value=12.5f m=1}
-C {devices/lab_pin.sym} 1800 1490 0 0 {name=p195 lab=t7_5}
-C {devices/lab_pin.sym} 1800 1550 0 0 {name=p196 lab=vss}
-C {devices/capa.sym} 1920 1520 0 0 {name=Cwire_t7_4 value=11.3f m=1}
-C {devices/lab_pin.sym} 1920 1490 0 0 {name=p197 lab=t7_4}
-C {devices/lab_pin.sym} 1920 1550 0 0 {name=p198 lab=vss}
-C {devices/capa.sym} 2040 1520 0 0 {name=Cwire_t7_3 value=10.6f m=1}
-C {devices/lab_pin.sym} 2040 1490 0 0 {name=p199 lab=t7_3}
-C {devices/lab_pin.sym} 2040 1550 0 0 {name=p200 lab=vss}
-C {devices/capa.sym} 2160 1520 0 0 {name=Cwire_t7_2 value=10.3f m=1}
-C {devices/lab_pin.sym} 2160 1490 0 0 {name=p201 lab=t7_2}
-C {devices/lab_pin.sym} 2160 1550 0 0 {name=p202 lab=vss}
-C {devices/capa.sym} 2280 1520 0 0 {name=Cwire_t7_1 value=10.2f m=1}
-C {devices/lab_pin.sym} 2280 1490 0 0 {name=p203 lab=t7_1}
-C {devices/lab_pin.sym} 2280 1550 0 0 {name=p204 lab=vss}
-C {devices/capa.sym} 2400 1520 0 0 {name=Cwire_t7_0 value=10.1f m=1}
-C {devices/lab_pin.sym} 2400 1490 0 0 {name=p205 lab=t7_0}
-C {devices/lab_pin.sym} 2400 1550 0 0 {name=p206 lab=vss}
-C {devices/capa.sym} 2520 1520 0 0 {name=Cwire_t6_6 value=15.1f m=1}
-C {devices/lab_pin.sym} 2520 1490 0 0 {name=p207 lab=t6_6}
-C {devices/lab_pin.sym} 2520 1550 0 0 {name=p208 lab=vss}
-C {devices/capa.sym} 2640 1520 0 0 {name=Cwire_t6_5 value=12.5f m=1}
-C {devices/lab_pin.sym} 2640 1490 0 0 {name=p209 lab=t6_5}
-C {devices/lab_pin.sym} 2640 1550 0 0 {name=p210 lab=vss}
-C {devices/capa.sym} 2760 1520 0 0 {name=Cwire_t6_4 value=11.3f m=1}
-C {devices/lab_pin.sym} 2760 1490 0 0 {name=p211 lab=t6_4}
-C {devices/lab_pin.sym} 2760 1550 0 0 {name=p212 lab=vss}
-C {devices/capa.sym} 2880 1520 0 0 {name=Cwire_t6_3 value=10.6f m=1}
-C {devices/lab_pin.sym} 2880 1490 0 0 {name=p213 lab=t6_3}
-C {devices/lab_pin.sym} 2880 1550 0 0 {name=p214 lab=vss}
-C {devices/capa.sym} 3000 1520 0 0 {name=Cwire_t6_2 value=10.3f m=1}
-C {devices/lab_pin.sym} 3000 1490 0 0 {name=p215 lab=t6_2}
-C {devices/lab_pin.sym} 3000 1550 0 0 {name=p216 lab=vss}
-C {devices/capa.sym} 3120 1520 0 0 {name=Cwire_t6_1 value=10.2f m=1}
-C {devices/lab_pin.sym} 3120 1490 0 0 {name=p217 lab=t6_1}
-C {devices/lab_pin.sym} 3120 1550 0 0 {name=p218 lab=vss}
-C {devices/capa.sym} 3240 1520 0 0 {name=Cwire_t6_0 value=10.1f m=1}
-C {devices/lab_pin.sym} 3240 1490 0 0 {name=p219 lab=t6_0}
-C {devices/lab_pin.sym} 3240 1550 0 0 {name=p220 lab=vss}
-C {devices/capa.sym} 3360 1520 0 0 {name=Cwire_t5_6 value=15.1f m=1}
-C {devices/lab_pin.sym} 3360 1490 0 0 {name=p221 lab=t5_6}
-C {devices/lab_pin.sym} 3360 1550 0 0 {name=p222 lab=vss}
-C {devices/capa.sym} 3480 1520 0 0 {name=Cwire_t5_5 value=12.5f m=1}
-C {devices/lab_pin.sym} 3480 1490 0 0 {name=p223 lab=t5_5}
-C {devices/lab_pin.sym} 3480 1550 0 0 {name=p224 lab=vss}
-C {devices/capa.sym} 3600 1520 0 0 {name=Cwire_t5_4 value=11.3f m=1}
-C {devices/lab_pin.sym} 3600 1490 0 0 {name=p225 lab=t5_4}
-C {devices/lab_pin.sym} 3600 1550 0 0 {name=p226 lab=vss}
-C {devices/capa.sym} 3720 1520 0 0 {name=Cwire_t5_3 value=10.6f m=1}
-C {devices/lab_pin.sym} 3720 1490 0 0 {name=p227 lab=t5_3}
-C {devices/lab_pin.sym} 3720 1550 0 0 {name=p228 lab=vss}
-C {devices/capa.sym} 3840 1520 0 0 {name=Cwire_t5_2 value=10.3f m=1}
-C {devices/lab_pin.sym} 3840 1490 0 0 {name=p229 lab=t5_2}
-C {devices/lab_pin.sym} 3840 1550 0 0 {name=p230 lab=vss}
-C {devices/capa.sym} 3960 1520 0 0 {name=Cwire_t5_1 value=10.2f m=1}
-C {devices/lab_pin.sym} 3960 1490 0 0 {name=p231 lab=t5_1}
-C {devices/lab_pin.sym} 3960 1550 0 0 {name=p232 lab=vss}
-C {devices/capa.sym} 4080 1520 0 0 {name=Cwire_t5_0 value=10.1f m=1}
-C {devices/lab_pin.sym} 4080 1490 0 0 {name=p233 lab=t5_0}
-C {devices/lab_pin.sym} 4080 1550 0 0 {name=p234 lab=vss}
