@@ -11,11 +11,14 @@ import measure
 import spice
 
 PERIOD_NS = 312.5
-COMPARISON_NS = 3 * PERIOD_NS
+COMPARISON_NS = 5 * PERIOD_NS
 WARMUP = 1
 STEPS = 20
 SPAN_LSB = 1.5
 BOLTZMANN = 1.380649e-23
+
+CAL_NODE = {"calibration": "vdd", "conversion": "0"}
+PREAMP_FIGURES = ("gain", "output_noise", "stored_noise")
 
 BITS = [f"b{bit}" for bit in range(9, -1, -1)] + ["bd"]
 TRIMS = [f"t{bit}_{element}" for bit in range(9, 4, -1) for element in range(6, -1, -1)]
@@ -60,17 +63,17 @@ def edges(level_pairs, settle=1.0):
 def deck(settings, runs):
     vdd, vref = settings["vdd"], settings["vref"]
     start = 50.0
-    control = {"rst": [(0, vdd)], "az": [(0, vdd)], "clk_cmp": [(0, 0.0)]}
+    control = {"rst": [(0, vdd)], "az": [(0, vdd)], "cal": [(0, vdd)], "clk_cmp": [(0, 0.0)]}
     plates = {"c5": [(0, 0.0)], "lower": [(0, 0.0)]}
     reads = []
     for index, (kind, delta) in enumerate(runs):
         base = start + index * COMPARISON_NS
         levels = plate_levels(kind, delta, vref)
         for group in plates:
-            plates[group] += [(base, levels[group][0]), (base + 2 * PERIOD_NS, levels[group][1])]
+            plates[group] += [(base, levels[group][0]), (base + 3 * PERIOD_NS, levels[group][1])]
         control["rst"] += [(base, vdd), (base + PERIOD_NS / 2, 0.0)]
-        control["az"] += [(base, vdd), (base + PERIOD_NS, 0.0)]
-        control["clk_cmp"] += [(base, 0.0), (base + 2.5 * PERIOD_NS, vdd)]
+        control["az"] += [(base, vdd), (base + 2 * PERIOD_NS, 0.0)]
+        control["clk_cmp"] += [(base, 0.0), (base + 4.5 * PERIOD_NS, vdd)]
         reads.append(base + COMPARISON_NS - 5.0)
     stop = start + len(runs) * COMPARISON_NS + 10.0
 
@@ -88,7 +91,7 @@ def deck(settings, runs):
         "* array and comparator",
         "xdac top " + " ".join(BITS + TRIMS) + " 0 cdac",
         "xbias ibias vdd 0 bias",
-        "xpre top vref rst az 0 outp outn ibias vdd 0 preamp",
+        "xpre top vref rst az cal outp outn ibias vdd 0 preamp",
         "xlatch outn outp clk_cmp cmp vdd 0 latch",
         "itop 0 top dc 0 ac 0",
         "",
@@ -122,8 +125,10 @@ def deck(settings, runs):
         "let capacitance = 1 / (2 * pi * 1e9 * abs(v(top)))",
         "echo \"top_capacitance $&capacitance\"",
         "alter itop acmag=0",
+        # A 5 ns print step gave the same preamp output at every fire to 1 uV at tt
+        # and took 1.5 times the CPU, so the step is capped at 20 ns instead.
         "save cmp",
-        f"tran 5n {stop:.1f}n",
+        f"tran 20n {stop:.1f}n",
     ]
     for index, instant in enumerate(reads):
         lines.append(f"meas tran decision_{index} find v(cmp) at={instant:.3f}n")
@@ -133,7 +138,7 @@ def deck(settings, runs):
 
 
 def noise_deck(settings):
-    """The preamp alone, amplifying with its input on a source, clamps open and closed."""
+    """The preamp alone with its input on a source, clamps open and closed, in both modes."""
     vdd, vref = settings["vdd"], settings["vref"]
     lines = [
         f"cupcal trim search noise at {settings['corner']} seed {settings['seed']}",
@@ -145,50 +150,64 @@ def noise_deck(settings):
         "cref vref 0 100n",
         f"vnoise noise_top 0 dc {vref} ac 1",
         "xnoise_bias noise_ibias vdd 0 bias",
-        "xnoise_open noise_top vref 0 0 0 open_outp open_outn noise_ibias vdd 0 preamp",
-        "xnoise_open_latch open_outn open_outp 0 open_cmp vdd 0 latch",
-        "xnoise_closed noise_top vref 0 vdd 0 closed_outp closed_outn noise_ibias vdd 0 preamp",
-        "xnoise_closed_latch closed_outn closed_outp 0 closed_cmp vdd 0 latch",
+    ]
+    for mode, cal in CAL_NODE.items():
+        for state, az in (("open", "0"), ("closed", "vdd")):
+            name = f"{mode}_{state}"
+            lines += [
+                f"xnoise_{name} noise_top vref 0 {az} {cal} {name}_outp {name}_outn"
+                " noise_ibias vdd 0 preamp",
+                f"xnoise_{name}_latch {name}_outn {name}_outp 0 {name}_cmp vdd 0 latch",
+            ]
+    lines += [
         ".control",
         "set num_threads=1",
-        "ac lin 1 1meg 1meg",
-        "let gain = abs(v(open_outp, open_outn))",
-        "echo \"gain $&gain\"",
-        "noise v(open_outp, open_outn) vnoise dec 20 50k 10g 1",
-        "echo \"output_noise $&onoise_total\"",
-        "noise v(closed_outp, closed_outn) vnoise dec 20 50k 10g 1",
-        "echo \"stored_noise $&onoise_total\"",
-        "quit",
-        ".endc",
-        ".end",
+        "option klu=0",
     ]
+    # gain at 100 kHz, well below the band-limited pole and above the coupling high-pass
+    for mode in CAL_NODE:
+        lines += [
+            "ac lin 1 100k 100k",
+            f"let gain = abs(v({mode}_open_outp, {mode}_open_outn))",
+            f"echo \"{mode}_gain $&gain\"",
+            f"noise v({mode}_open_outp, {mode}_open_outn) vnoise dec 20 50k 10g 1",
+            f"echo \"{mode}_output_noise $&onoise_total\"",
+            f"noise v({mode}_closed_outp, {mode}_closed_outn) vnoise dec 20 50k 10g 1",
+            f"echo \"{mode}_stored_noise $&onoise_total\"",
+        ]
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def comparison_noise(output_noise, stored_noise, gain, top_capacitance, kelvin):
+    """Input-referred rms of one two-phase comparison.
+
+    The amplifying preamp counts in both phases, what the clamps leave on the
+    couplers once and the plates' kT/C on the top once.
+    """
+    if gain <= 0 or top_capacitance <= 0:
+        raise ValueError(f"preamp gain {gain} or top capacitance {top_capacitance} not positive")
+    return math.sqrt((2 * output_noise ** 2 + stored_noise ** 2) / gain ** 2
+                     + BOLTZMANN * kelvin / top_capacitance)
 
 
 def parse(text, expected_reads):
     """Couplings, decisions and preamp figures echoed by the two decks."""
     couplings, decisions = {}, {}
-    gain = output_noise = stored_noise = capacitance = None
+    names = [f"{mode}_{figure}" for mode in CAL_NODE for figure in PREAMP_FIGURES]
+    measured = dict.fromkeys(names + ["top_capacitance"])
     for line in text.splitlines():
         fields = line.split()
         if len(fields) == 3 and fields[0] == "coupling":
             couplings[fields[1]] = float(fields[2])
         elif len(fields) == 3 and fields[0] == "decision":
             decisions[int(fields[1])] = float(fields[2])
-        elif len(fields) == 2 and fields[0] == "gain":
-            gain = float(fields[1])
-        elif len(fields) == 2 and fields[0] == "output_noise":
-            output_noise = float(fields[1])
-        elif len(fields) == 2 and fields[0] == "stored_noise":
-            stored_noise = float(fields[1])
-        elif len(fields) == 2 and fields[0] == "top_capacitance":
-            capacitance = float(fields[1])
+        elif len(fields) == 2 and fields[0] in measured:
+            measured[fields[0]] = float(fields[1])
     if len(couplings) != len(BITS + TRIMS):
         raise spice.SimulationError(f"{len(couplings)} couplings measured of {len(BITS + TRIMS)}")
     if sorted(decisions) != list(range(expected_reads)):
         raise spice.SimulationError(f"{len(decisions)} decisions read of {expected_reads}")
-    measured = {"gain": gain, "output_noise": output_noise, "stored_noise": stored_noise,
-                "top_capacitance": capacitance}
     missing = [name for name, value in measured.items() if value is None]
     if missing:
         raise spice.SimulationError("not measured: " + ", ".join(missing))
@@ -228,21 +247,21 @@ def main():
         couplings, decisions, measured = parse(text, len(runs))
         offset_1 = pass_offset(couplings, runs, decisions, "first", vdd, vref)
         offset_2 = pass_offset(couplings, runs, decisions, "second", vdd, vref)
+        kelvin = settings["temp"] + 273.15
+        noise = {mode: comparison_noise(measured[f"{mode}_output_noise"],
+                                        measured[f"{mode}_stored_noise"],
+                                        measured[f"{mode}_gain"],
+                                        measured["top_capacitance"], kelvin)
+                 for mode in CAL_NODE}
     except (spice.SimulationError, ValueError) as error:
         spice.fail(str(error))
-
-    # two-phase comparison: the amplifying preamp in both phases, what the
-    # clamps leave on the couplers once, and the plates' kT/C on the top once
-    kelvin = settings["temp"] + 273.15
-    gain = measured["gain"]
-    noise = math.sqrt((2 * measured["output_noise"] ** 2 + measured["stored_noise"] ** 2) / gain ** 2
-                      + BOLTZMANN * kelvin / measured["top_capacitance"])
 
     couplings_path = os.path.join(folder, "couplings.txt")
     with open(couplings_path, "w") as handle:
         for net in BITS + TRIMS:
             handle.write(f"{net} {couplings[net]:.9e}\n")
-        handle.write(f"offset_1 {offset_1:.6e}\noffset_2 {offset_2:.6e}\nnoise {noise:.6e}\n")
+        handle.write(f"offset_1 {offset_1:.6e}\noffset_2 {offset_2:.6e}\n")
+        handle.write(f"noise {noise['calibration']:.6e}\n")
     search = os.path.join(folder, "trim_search.vvp")
     root = settings["root"]
     try:
@@ -270,10 +289,12 @@ def main():
         print(f"trim_c{bit} = {words[bit]}")
     print(f"offset_1_lsb = {offset_1 / lsb_volts:.4f}")
     print(f"offset_2_lsb = {offset_2 / lsb_volts:.4f}")
-    print(f"preamp_gain = {gain:.2f}")
+    print(f"preamp_gain = {measured['calibration_gain']:.2f}")
     print(f"top_capacitance_pf = {measured['top_capacitance'] * 1e12:.3f}")
-    # estimate from .noise, as ngspice devices are silent in transient
-    print(f"noise_uv = {noise * 1e6:.2f}")
+    # estimates from .noise, as ngspice devices are silent in transient. The
+    # search sees noise_uv, taken with cal high.
+    print(f"noise_uv = {noise['calibration'] * 1e6:.2f}")
+    print(f"noise_conversion_uv = {noise['conversion'] * 1e6:.2f}")
     print(f"cpu_s = {time.process_time() - started + measure.child_cpu_seconds():.1f}")
 
 

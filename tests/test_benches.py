@@ -5,6 +5,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import converter
+import spice
 import trim
 
 VREF = 1.2
@@ -44,6 +45,70 @@ def test_pass_offset_rejects_a_stuck_comparator():
     runs = trim.comparisons(VREF)
     with pytest.raises(ValueError):
         trim.pass_offset(couplings(), runs, [0.0] * len(runs), "first", 1.8, VREF)
+
+
+SETTINGS = {"corner": "tt", "seed": "1", "header": "h", "netlist": "n", "vdd": 1.8, "vref": VREF}
+
+
+def edge_times(deck_text, source):
+    """Instants (ns) at which a bench source starts to move, from its pwl points."""
+    line = next(line for line in deck_text.splitlines() if line.startswith(source + " "))
+    values = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    points = [(float(values[i][:-1]), float(values[i + 1])) for i in range(0, len(values), 2)]
+    return [t0 for (t0, v0), (_, v1) in zip(points, points[1:]) if v1 != v0]
+
+
+def test_deck_runs_each_comparison_over_five_cycles():
+    text = trim.deck(SETTINGS, [("first", 0.0), ("second", 0.0)])
+    period, base = trim.PERIOD_NS, 50.0
+    assert edge_times(text, "vsource_rst") == [base + period / 2, base + 5 * period,
+                                               base + 5.5 * period]
+    assert edge_times(text, "vsource_az") == [base + 2 * period, base + 5 * period,
+                                              base + 7 * period]
+    assert edge_times(text, "vsource_clk_cmp") == [base + 4.5 * period, base + 5 * period,
+                                                   base + 9.5 * period]
+    assert edge_times(text, "vsource_cal") == []
+    # c5 rises into configuration a of the first pass and stays low into that of the second
+    assert edge_times(text, "vplate_b5") == [base, base + 3 * period, base + 8 * period]
+
+
+def test_comparison_noise_known_answer():
+    # 0.5 mV amplifying in each phase, 0.2 mV stored, gain 10, kT/C of 20 pF at 300 K
+    noise = trim.comparison_noise(0.5e-3, 0.2e-3, 10.0, 20e-12, 300.0)
+    assert noise == pytest.approx(74.88e-6, rel=1e-3)
+    with pytest.raises(ValueError):
+        trim.comparison_noise(0.5e-3, 0.2e-3, 0.0, 20e-12, 300.0)
+
+
+def test_noise_deck_ties_az_and_cal_to_rails():
+    instances = {line.split()[0]: line.split() for line in trim.noise_deck(SETTINGS).splitlines()
+                 if line.startswith("xnoise_") and line.endswith(" preamp")}
+    assert [instances[f"xnoise_{name}"][4:6] for name in
+            ("calibration_open", "calibration_closed", "conversion_open", "conversion_closed")] == \
+        [["0", "vdd"], ["vdd", "vdd"], ["0", "0"], ["vdd", "0"]]
+
+
+def echoed_figures(runs):
+    lines = [f"coupling {net} 0.001" for net in trim.BITS + trim.TRIMS]
+    lines += [f"decision {index} 1.8" for index in range(runs)]
+    for mode in trim.CAL_NODE:
+        lines += [f"{mode}_gain 10.5", f"{mode}_output_noise 6e-4", f"{mode}_stored_noise 3e-4"]
+    return lines + ["top_capacitance 2.2e-11"]
+
+
+def test_parse_reads_both_noise_modes():
+    _, decisions, measured = trim.parse("\n".join(echoed_figures(3)), 3)
+    assert decisions == [1.8, 1.8, 1.8]
+    assert measured["calibration_gain"] == 10.5
+    assert measured["conversion_stored_noise"] == 3e-4
+
+
+def test_parse_rejects_a_missing_or_garbled_figure():
+    lines = echoed_figures(3)
+    with pytest.raises(spice.SimulationError):
+        trim.parse("\n".join(line for line in lines if not line.startswith("conversion_output")), 3)
+    with pytest.raises(ValueError):
+        trim.parse("\n".join(lines).replace("calibration_gain 10.5", "calibration_gain 10,5"), 3)
 
 
 def test_input_schedule_holds_each_level_over_its_sample():

@@ -52,6 +52,30 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -200 0 0 {name=Cband_n model=cap_mim_m3_1 
 C {devices/lab_pin.sym} 650 -230 0 1 {name=l30 sig_type=std_logic lab=drain_n}
 C {devices/lab_pin.sym} 650 -170 0 1 {name=l31 sig_type=std_logic lab=vss}
 T {as Cband_p} 690 -165 0 0 0.2 0.2 {}
+T {calibration band limit} 1600 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -200 0 0 {name=Mcal_p L=0.15 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -230 0 1 {name=l92 sig_type=std_logic lab=band_p}
+C {devices/lab_pin.sym} 1720 -170 0 1 {name=l93 sig_type=std_logic lab=drain_p}
+C {devices/lab_pin.sym} 1680 -200 0 0 {name=l94 sig_type=std_logic lab=cal_b}
+C {devices/lab_pin.sym} 1720 -200 0 1 {name=l95 sig_type=std_logic lab=vdd}
+T {8/0.15, 2 fingers, shared drain on the preamp side. PMOS as the drains sit near 1.2 V.} 1760 -165 0 0 0.2 0.2 {}
+T {Wider lowers the calibration noise a little, but every 4 um adds 0.5 % to tau in conversion.} 1760 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -200 0 0 {name=Ccal_p model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -230 0 1 {name=l96 sig_type=std_logic lab=band_p}
+C {devices/lab_pin.sym} 2100 -170 0 1 {name=l97 sig_type=std_logic lab=vss}
+T {1.58 pF, tau 56 ns at ff_hot and 84 ns at ss_cold, 5 tau in the 1.45 cycles before the fire} 2140 -165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=Mcal_n L=0.15 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -30 0 1 {name=l98 sig_type=std_logic lab=band_n}
+C {devices/lab_pin.sym} 1720 30 0 1 {name=l99 sig_type=std_logic lab=drain_n}
+C {devices/lab_pin.sym} 1680 0 0 0 {name=l100 sig_type=std_logic lab=cal_b}
+C {devices/lab_pin.sym} 1720 0 0 1 {name=l101 sig_type=std_logic lab=vdd}
+T {as Mcal_p} 1760 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=Ccal_n model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -30 0 1 {name=l102 sig_type=std_logic lab=band_n}
+C {devices/lab_pin.sym} 2100 30 0 1 {name=l103 sig_type=std_logic lab=vss}
+T {as Ccal_p} 2140 35 0 0 0.2 0.2 {}
+T {When cal is low each capacitor is left floating near the drain voltage, so the drain} 1600 100 0 0 0.2 0.2 {}
+T {sees only the switch junction, which adds about 1 % to tau.} 1600 125 0 0 0.2 0.2 {}
 T {offset storage} 700 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=Ccouple_p model=cap_mim_m3_1 W=18.55 L=18.55 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l32 sig_type=std_logic lab=outp}
@@ -121,6 +145,17 @@ C {devices/lab_pin.sym} 620 580 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 550 0 0 {name=l62 sig_type=std_logic lab=az}
 C {devices/lab_pin.sym} 620 550 0 1 {name=l63 sig_type=std_logic lab=vss}
 T {minimum inverter} 660 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 750 0 0 {name=Mcal_inv_p L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 720 0 1 {name=l104 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 780 0 1 {name=l105 sig_type=std_logic lab=cal_b}
+C {devices/lab_pin.sym} 980 750 0 0 {name=l106 sig_type=std_logic lab=cal}
+C {devices/lab_pin.sym} 1020 750 0 1 {name=l107 sig_type=std_logic lab=vdd}
+T {minimum inverter, cal only changes at start-up} 1060 785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 850 0 0 {name=Mcal_inv_n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 820 0 1 {name=l108 sig_type=std_logic lab=cal_b}
+C {devices/lab_pin.sym} 1020 880 0 1 {name=l109 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 850 0 0 {name=l110 sig_type=std_logic lab=cal}
+C {devices/lab_pin.sym} 1020 850 0 1 {name=l111 sig_type=std_logic lab=vss}
 T {The reset drain may sit up to 65 mV above vdd at ss_cold during the msb trial.} -100 620 0 0 0.2 0.2 {}
 T {That forward bias passes femtoamperes and is accepted.} -100 645 0 0 0.2 0.2 {}
 T {wire estimates} 900 420 0 0 0.2 0.2 {}
@@ -145,3 +180,12 @@ C {devices/lab_pin.sym} 1500 580 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1620 550 0 0 {name=Cwire_az_b m=1 value=4f}
 C {devices/lab_pin.sym} 1620 520 0 1 {name=l76 sig_type=std_logic lab=az_b}
 C {devices/lab_pin.sym} 1620 580 0 1 {name=l77 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1740 550 0 0 {name=Cwire_band_p m=1 value=5f}
+C {devices/lab_pin.sym} 1740 520 0 1 {name=l112 sig_type=std_logic lab=band_p}
+C {devices/lab_pin.sym} 1740 580 0 1 {name=l113 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1860 550 0 0 {name=Cwire_band_n m=1 value=5f}
+C {devices/lab_pin.sym} 1860 520 0 1 {name=l114 sig_type=std_logic lab=band_n}
+C {devices/lab_pin.sym} 1860 580 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1980 550 0 0 {name=Cwire_cal_b m=1 value=6f}
+C {devices/lab_pin.sym} 1980 520 0 1 {name=l116 sig_type=std_logic lab=cal_b}
+C {devices/lab_pin.sym} 1980 580 0 1 {name=l117 sig_type=std_logic lab=vss}

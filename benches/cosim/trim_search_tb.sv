@@ -10,7 +10,7 @@ module trim_search_tb;
 
   localparam real PERIOD_NS = 312.5;
   localparam int NETS = 46;
-  localparam int STOP_CYCLES = 400;
+  localparam int STOP_CYCLES = 450;
 
   real vref = 1.2;
   real bit_ratio [10];
@@ -22,7 +22,7 @@ module trim_search_tb;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic cmp = 1'b0;
-  logic trk, rst, az, en, dd, clk_cmp, valid, cal_done, track;
+  logic trk, rst, az, cal, en, dd, clk_cmp, valid, cal_done, track;
   logic [9:0] d, dout;
   logic [34:0] trim;
 
