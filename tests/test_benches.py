@@ -5,6 +5,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import converter
+import frame
 import spice
 import trim
 
@@ -126,3 +127,36 @@ def test_input_schedule_holds_each_level_over_its_sample():
     for sample, level in zip(samples, levels):
         for offset in (-1250.0, 0.0, 5.0):
             assert level_at(sample + offset) == pytest.approx(level)
+
+
+def test_release_on_a_ramp():
+    assert converter.release_ns(1.8, 0.0, 0.0) == converter.RELEASE_NS
+    assert converter.release_ns(1.8, 20000.0, 1.71) == pytest.approx(19000.0)
+    assert converter.release_ns(1.8, 20000.0, 1.5) == pytest.approx(16666.667, abs=0.01)
+    with pytest.raises(ValueError):
+        converter.release_ns(1.8, 20000.0, 0.0)
+    with pytest.raises(ValueError):
+        converter.release_ns(1.8, 20000.0, 1.9)
+
+
+def test_recorded_run_options(monkeypatch):
+    for name in ("CUPCAL_CODES", "CUPCAL_DUTY", "CUPCAL_RAMP_US", "CUPCAL_RELEASE_V"):
+        monkeypatch.delenv(name, raising=False)
+    chosen = converter.options()
+    assert chosen["codes"] == converter.CODES and chosen["duty"] == 0.5
+    assert chosen["ramp_ns"] == 0.0
+    monkeypatch.setenv("CUPCAL_CODES", "0,100,1023")
+    monkeypatch.setenv("CUPCAL_RAMP_US", "20")
+    assert converter.options()["codes"] == (0, 100, 1023)
+    assert converter.options()["ramp_ns"] == pytest.approx(20000.0)
+    for name, value in (("CUPCAL_DUTY", "0.6"), ("CUPCAL_CODES", "0,1024"), ("CUPCAL_CODES", "a")):
+        monkeypatch.setenv(name, value)
+        with pytest.raises(ValueError):
+            converter.options()
+        monkeypatch.delenv(name)
+
+
+def test_frame_input_steps_on_each_track_fall():
+    points = frame.input_steps([9006.81, 14006.81, 19006.81], [0.003, 1.197])
+    assert points == [(0.0, 0.003), (9006.81, 0.003), (9007.81, 1.197),
+                      (14006.81, 1.197), (14007.81, 0.003)]
