@@ -177,9 +177,13 @@ module cupcal_ctrl (
 
         default: begin
           case (cycle)
+            // the msb trial is set up while the drivers are off, so that en
+            // alone changes at f5 and no driver sees a stale level as it turns on
             4'd0: begin
               en_hold  <= 1'b0;
               trk_hold <= 1'b1;
+              d        <= MSB_TRIAL;
+              dd       <= 1'b0;
             end
 
             // az falls while rst still holds the top plate, so the stored
@@ -193,8 +197,6 @@ module cupcal_ctrl (
 
             4'd5: begin
               en_hold <= 1'b1;
-              d       <= MSB_TRIAL;
-              dd      <= 1'b0;
               fire    <= 1'b1;
             end
 

@@ -177,22 +177,20 @@ module cupcal_ctrl_tb;
         e_en = n >= 6;
         e_clk_cmp = n >= 6;
         e_dout_load = e_valid;
-        e_dd = n <= 5;
-        if (n <= 5) begin
-          e_check_d = 1;
-          e_d = PRECHARGE;
-        end
+        e_dd = n == 0;
+        e_check_d = n <= 5;
+        e_d = n == 0 ? PRECHARGE : MSB_TRIAL;
       end else begin
         e_trk = n <= 3;
         e_track = n <= 3;
         e_rst = n < 4 || n == 15;
         e_az = n < 3 || n == 15;
         e_en = n >= 5;
-        e_dd = n <= 4 || n == 15;
-        if (n <= 4 || n == 15) begin
+        e_dd = n == 15;
+        if (n == 15) begin
           e_check_d = 1;
           e_d = PRECHARGE;
-        end else if (n == 5) begin
+        end else if (n <= 5) begin
           e_check_d = 1;
           e_d = MSB_TRIAL;
         end
@@ -782,6 +780,7 @@ module cupcal_ctrl_tb;
     expect_true("first frame r0 releases the plates", !e_trk && !e_en && e_rst && !e_valid);
     expect_at(CAL_CYCLES, 0);
     expect_true("frame f0 starts tracking", e_trk && e_track && !e_en && e_rst);
+    expect_true("frame f0 sets up the msb trial", e_d == MSB_TRIAL && !e_dd && e_check_d);
     expect_at(CAL_CYCLES + FRAME_CYCLES, 1);
     expect_true("second frame r0 has valid", e_valid && e_dout_load);
     expect_at(CAL_CYCLES + 3, 0);
