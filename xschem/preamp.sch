@@ -60,17 +60,17 @@ C {devices/lab_pin.sym} 1680 -200 0 0 {name=l94 sig_type=std_logic lab=cal_b}
 C {devices/lab_pin.sym} 1720 -200 0 1 {name=l95 sig_type=std_logic lab=vdd}
 T {8/0.15, 2 fingers, shared drain on the preamp side. PMOS as the drains sit near 1.2 V.} 1760 -165 0 0 0.2 0.2 {}
 T {Wider lowers the calibration noise a little, but every 4 um adds 0.5 % to tau in conversion.} 1760 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -200 0 0 {name=Ccal_p model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -200 0 0 {name=Ccal_p model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -230 0 1 {name=l96 sig_type=std_logic lab=band_p}
 C {devices/lab_pin.sym} 2100 -170 0 1 {name=l97 sig_type=std_logic lab=vss}
-T {1.58 pF, tau 56 ns at ff_hot and 84 ns at ss_cold, 5 tau in the 1.45 cycles before the fire} 2140 -165 0 0 0.2 0.2 {}
+T {1.82 pF, tau 54 ns at ff_hot and 82 ns at ss_cold with the cal current on, 5 tau in 430 of the 453 ns before the fire} 2140 -165 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=Mcal_n L=0.15 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -30 0 1 {name=l98 sig_type=std_logic lab=band_n}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l99 sig_type=std_logic lab=drain_n}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l100 sig_type=std_logic lab=cal_b}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l101 sig_type=std_logic lab=vdd}
 T {as Mcal_p} 1760 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=Ccal_n model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=Ccal_n model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -30 0 1 {name=l102 sig_type=std_logic lab=band_n}
 C {devices/lab_pin.sym} 2100 30 0 1 {name=l103 sig_type=std_logic lab=vss}
 T {as Ccal_p} 2140 35 0 0 0.2 0.2 {}
@@ -189,3 +189,79 @@ C {devices/lab_pin.sym} 1860 580 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1980 550 0 0 {name=Cwire_cal_b m=1 value=6f}
 C {devices/lab_pin.sym} 1980 520 0 1 {name=l116 sig_type=std_logic lab=cal_b}
 C {devices/lab_pin.sym} 1980 580 0 1 {name=l117 sig_type=std_logic lab=vss}
+T {calibration current} 2700 -770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -650 0 0 {name=Mfeed_hold_p L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -680 0 1 {name=l201 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2820 -620 0 1 {name=l202 sig_type=std_logic lab=feed_p}
+C {devices/lab_pin.sym} 2780 -650 0 0 {name=l203 sig_type=std_logic lab=cal}
+C {devices/lab_pin.sym} 2820 -650 0 1 {name=l204 sig_type=std_logic lab=vdd}
+T {minimum, keeps feed_p at vdd while cal is low, so no node floats} 2860 -615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -400 0 0 {name=Mfeed_p L=2 W=30 nf=15 mult=1 ad=4.64 pd=36.64 as=4.64 ps=36.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -430 0 1 {name=l205 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2820 -370 0 1 {name=l206 sig_type=std_logic lab=feed_p}
+C {devices/lab_pin.sym} 2780 -400 0 0 {name=l207 sig_type=std_logic lab=feed_gate}
+C {devices/lab_pin.sym} 2820 -400 0 1 {name=l208 sig_type=std_logic lab=vdd}
+T {30/2, 15 fingers, five times Mfeed_diode, returns the extra 30 uA so the drains keep their conversion level} 2860 -365 0 0 0.2 0.2 {}
+T {W/L = 15 keeps vdsat near 0.2 V in the 0.48 V left at ss_cold, and its gm near a quarter of the pair's.} 2860 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -200 0 0 {name=Mfeed_switch_p L=0.15 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -230 0 1 {name=l209 sig_type=std_logic lab=feed_p}
+C {devices/lab_pin.sym} 2820 -170 0 1 {name=l210 sig_type=std_logic lab=drain_p}
+C {devices/lab_pin.sym} 2780 -200 0 0 {name=l211 sig_type=std_logic lab=cal_b}
+C {devices/lab_pin.sym} 2820 -200 0 1 {name=l212 sig_type=std_logic lab=vdd}
+T {4/0.15, 2 fingers, under 0.1 V at 30 uA, one small drain on drain_p} 2860 -165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 50 0 0 {name=Mtail_cal_switch L=0.15 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 20 0 1 {name=l213 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 2820 80 0 1 {name=l214 sig_type=std_logic lab=tail_cal}
+C {devices/lab_pin.sym} 2780 50 0 0 {name=l215 sig_type=std_logic lab=cal}
+C {devices/lab_pin.sym} 2820 50 0 1 {name=l216 sig_type=std_logic lab=vss}
+T {4/0.15, 2 fingers, one small drain on tail} 2860 85 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 250 0 0 {name=Mtail_cal L=2 W=60 nf=30 mult=1 ad=8.7 pd=68.7 as=9.28 ps=73.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 220 0 1 {name=l217 sig_type=std_logic lab=tail_cal}
+C {devices/lab_pin.sym} 2820 280 0 1 {name=l218 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2780 250 0 0 {name=l219 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 2820 250 0 1 {name=l220 sig_type=std_logic lab=vss}
+T {60/2, 30 fingers of the bias diode, 60 uA more while cal is high} 2860 285 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -650 0 0 {name=Mfeed_hold_n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -680 0 1 {name=l221 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4020 -620 0 1 {name=l222 sig_type=std_logic lab=feed_n}
+C {devices/lab_pin.sym} 3980 -650 0 0 {name=l223 sig_type=std_logic lab=cal}
+C {devices/lab_pin.sym} 4020 -650 0 1 {name=l224 sig_type=std_logic lab=vdd}
+T {as Mfeed_hold_p} 4060 -615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -400 0 0 {name=Mfeed_n L=2 W=30 nf=15 mult=1 ad=4.64 pd=36.64 as=4.64 ps=36.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -430 0 1 {name=l225 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4020 -370 0 1 {name=l226 sig_type=std_logic lab=feed_n}
+C {devices/lab_pin.sym} 3980 -400 0 0 {name=l227 sig_type=std_logic lab=feed_gate}
+C {devices/lab_pin.sym} 4020 -400 0 1 {name=l228 sig_type=std_logic lab=vdd}
+T {as Mfeed_p} 4060 -365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -200 0 0 {name=Mfeed_switch_n L=0.15 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -230 0 1 {name=l229 sig_type=std_logic lab=feed_n}
+C {devices/lab_pin.sym} 4020 -170 0 1 {name=l230 sig_type=std_logic lab=drain_n}
+C {devices/lab_pin.sym} 3980 -200 0 0 {name=l231 sig_type=std_logic lab=cal_b}
+C {devices/lab_pin.sym} 4020 -200 0 1 {name=l232 sig_type=std_logic lab=vdd}
+T {as Mfeed_switch_p} 4060 -165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 50 0 0 {name=Mfeed_off L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 20 0 1 {name=l233 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4020 80 0 1 {name=l234 sig_type=std_logic lab=feed_gate}
+C {devices/lab_pin.sym} 3980 50 0 0 {name=l235 sig_type=std_logic lab=cal}
+C {devices/lab_pin.sym} 4020 50 0 1 {name=l236 sig_type=std_logic lab=vdd}
+T {minimum, holds the feeds off while cal is low} 4060 85 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 250 0 0 {name=Mfeed_diode L=2 W=6 nf=3 mult=1 ad=1.16 pd=9.16 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 220 0 1 {name=l237 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4020 280 0 1 {name=l238 sig_type=std_logic lab=feed_gate}
+C {devices/lab_pin.sym} 3980 250 0 0 {name=l239 sig_type=std_logic lab=feed_gate}
+C {devices/lab_pin.sym} 4020 250 0 1 {name=l240 sig_type=std_logic lab=vdd}
+T {6/2, 3 fingers, one finger as in the feeds} 4060 285 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 450 0 0 {name=Mfeed_mirror_switch L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 420 0 1 {name=l241 sig_type=std_logic lab=feed_gate}
+C {devices/lab_pin.sym} 4020 480 0 1 {name=l242 sig_type=std_logic lab=feed_mirror}
+C {devices/lab_pin.sym} 3980 450 0 0 {name=l243 sig_type=std_logic lab=cal}
+C {devices/lab_pin.sym} 4020 450 0 1 {name=l244 sig_type=std_logic lab=vss}
+T {1/0.15} 4060 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 650 0 0 {name=Mfeed_mirror L=2 W=6 nf=3 mult=1 ad=1.16 pd=9.16 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 620 0 1 {name=l245 sig_type=std_logic lab=feed_mirror}
+C {devices/lab_pin.sym} 4020 680 0 1 {name=l246 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3980 650 0 0 {name=l247 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 4020 650 0 1 {name=l248 sig_type=std_logic lab=vss}
+T {6/2, 3 fingers of the bias diode, 6 uA so feed_gate settles quickly at start-up} 4060 685 0 0 0.2 0.2 {}
+T {While cal is low the extra tail, the feeds and their bias branch carry no current,} 2700 800 0 0 0.2 0.2 {}
+T {and each drain sees only the junction of its feed switch.} 2700 825 0 0 0.2 0.2 {}
