@@ -19,6 +19,7 @@ CONTROLS = (["trk", "rst", "az", "cal", "en"] + [f"d{bit}" for bit in range(9, -
 RTL = ["rtl/cupcal_ctrl.sv", "benches/cosim/ctrl_cosim.sv"]
 STALL_SECONDS = 120
 DUTY = 0.5
+STRESS_FROM_NS = FIRST_EDGE_NS + 2 * PERIOD_NS
 STRESSED = {"boot": None, "dacdrv": None, "trimsw": None,
             "preamp": {"xmreset", "xmreset_dummy"}}
 PLATES = [f"b{bit}" for bit in range(5)] + ["bd"]
@@ -173,8 +174,14 @@ def saved_nodes(stressed):
 
 
 def report_stress(stressed, raw_path):
-    """Print the largest device voltage and the lowest plates over the whole run."""
-    vectors = devices.read_raw(raw_path)
+    """Print the largest device voltage and the lowest plates from reset on.
+
+    The first clock cycles are left out because the controller's outputs are
+    unknown until its reset reaches them at the first falling edge, so the
+    bench starts with a floating top plate that its reset switch then snaps
+    to vref.
+    """
+    vectors = devices.after(devices.read_raw(raw_path), STRESS_FROM_NS * 1e-9)
     peak, name, pair = devices.worst_device(stressed, vectors)
     plate, plate_net = devices.lowest(vectors, [f"xcore.{net}" for net in PLATES])
     trimmed, trimmed_net = devices.lowest(vectors, [f"xcore.{net}" for net in TRIMMED_PLATES])

@@ -162,6 +162,16 @@ def read_raw(path):
     return vectors
 
 
+def after(vectors, start):
+    """The vectors from a start time on, in seconds."""
+    if "time" not in vectors:
+        raise ValueError("no time vector")
+    keep = vectors["time"] >= start
+    if not keep.any():
+        raise ValueError(f"nothing after {start} s")
+    return {name: values[keep] for name, values in vectors.items()}
+
+
 def voltage(vectors, net):
     if net in GROUND:
         return 0.0

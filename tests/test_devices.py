@@ -139,3 +139,14 @@ def test_read_raw_rejects_short_or_garbled_files(tmp_path):
     text.write_text("Title: test\nValues:\n 0 0.0\n")
     with pytest.raises(ValueError):
         devices.read_raw(text)
+
+
+def test_after_keeps_the_later_samples():
+    vectors = waves(time=[0.0, 1e-7, 2e-7, 3e-7], a=[-0.5, 0.1, 0.2, 0.3])
+    later = devices.after(vectors, 1.5e-7)
+    assert list(later["a"]) == [0.2, 0.3]
+    assert list(later["time"]) == [2e-7, 3e-7]
+    with pytest.raises(ValueError):
+        devices.after(vectors, 1e-6)
+    with pytest.raises(ValueError):
+        devices.after({"a": numpy.array([0.0])}, 0.0)
