@@ -1,4 +1,4 @@
-dacdrv settling on the C9 and C8 plates
+dacdrv settling and plate minima on the c9 and c8 plates
 
 * supplies and reference
 Vdd vdd 0 {vdd}
@@ -9,13 +9,22 @@ Vref vref_source 0 {vref}
 Rref vref_source vref 2
 Cref vref 0 100n
 
-* controller edges through kit buffers, C9 up and down, C8 up and down, then the exchange
+* controller edges through kit buffers
+* single steps: C9 up at 1 us and down at 2 us, C8 up at 3 us and down at 4 us, top floating
+* calibration: C9 rises while every lower plate falls at 5 us, the reverse at 6.5 us
+* conversion: b9 falls while b8 rises at 8 us
+* the top plate is reset before each of the last three, in the configuration it leaves
 Ven en_source 0 PWL(0 0 10n 0 11n {vdd})
-Vrst rst_source 0 PWL(0 {vdd} 90n {vdd} 91n 0)
-Vaz az_source 0 PWL(0 {vdd} 240n {vdd} 241n 0)
-Vd9 d9_source 0 PWL(0 0 1000n 0 1001n {vdd} 2000n {vdd} 2001n 0 4000n 0 4001n {vdd} 5000n {vdd} 5001n 0)
-Vd8 d8_source 0 PWL(0 0 3000n 0 3001n {vdd} 4000n {vdd} 4001n 0 5000n 0 5001n {vdd})
-Vlower lower_source 0 PWL(0 0 5000n 0 5001n {vdd})
+Vrst rst_source 0 PWL(0 {vdd} 90n {vdd} 91n 0 4500n 0 4501n {vdd} 4900n {vdd} 4901n 0
++ 6000n 0 6001n {vdd} 6400n {vdd} 6401n 0 7500n 0 7501n {vdd} 7900n {vdd} 7901n 0)
+Vaz az_source 0 PWL(0 {vdd} 240n {vdd} 241n 0 4500n 0 4501n {vdd} 4950n {vdd} 4951n 0
++ 6000n 0 6001n {vdd} 6450n {vdd} 6451n 0 7500n 0 7501n {vdd} 7950n {vdd} 7951n 0)
+Vd9 d9_source 0 PWL(0 0 1000n 0 1001n {vdd} 2000n {vdd} 2001n 0 5000n 0 5001n {vdd}
++ 6500n {vdd} 6501n 0 7600n 0 7601n {vdd} 8000n {vdd} 8001n 0)
+Vd8 d8_source 0 PWL(0 0 3000n 0 3001n {vdd} 4000n {vdd} 4001n 0 4600n 0 4601n {vdd}
++ 5000n {vdd} 5001n 0 6500n 0 6501n {vdd} 7600n {vdd} 7601n 0 8000n 0 8001n {vdd})
+Vlower lower_source 0 PWL(0 0 4600n 0 4601n {vdd} 5000n {vdd} 5001n 0 6500n 0 6501n {vdd}
++ 7600n {vdd} 7601n 0)
 Vlow low_source 0 0
 Vhigh high_source 0 {vdd}
 Xen en_source vss vss vdd_logic vdd_logic en sky130_fd_sc_hd__buf_4
@@ -87,30 +96,64 @@ Xpreamp top vref rst az 0 outp outn ibias vdd vss preamp
 Xbias ibias vdd vss bias
 
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13
-.save v(b9) v(b8) v(top) i(vbank) i(vref)
+.save v(b9) v(b8) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(bd) v(top) i(vbank) i(vref)
 
 .control
-tran 0.1n 6000n 0 0.5n
+tran 0.1n 9000n 0 0.5n
 
-* error 156 ns after each controller edge against the level 880 ns after it
-meas tran c9_up_at find v(b9) at=1156.5n
+* error 140.625 ns after each controller edge, the low phase at 55 % duty, against the level at the end of the step
+meas tran c9_up_at find v(b9) at=1141.125n
 meas tran c9_up_end find v(b9) at=1880.5n
 let c9_up_mv = abs(c9_up_at - c9_up_end) * 1e3
-meas tran c9_down_at find v(b9) at=2156.5n
+meas tran c9_down_at find v(b9) at=2141.125n
 meas tran c9_down_end find v(b9) at=2880.5n
 let c9_down_mv = abs(c9_down_at - c9_down_end) * 1e3
-meas tran c8_up_at find v(b8) at=3156.5n
+meas tran c8_up_at find v(b8) at=3141.125n
 meas tran c8_up_end find v(b8) at=3880.5n
 let c8_up_mv = abs(c8_up_at - c8_up_end) * 1e3
-meas tran c8_down_at find v(b8) at=4156.5n
-meas tran c8_down_end find v(b8) at=4880.5n
+meas tran c8_down_at find v(b8) at=4141.125n
+meas tran c8_down_end find v(b8) at=4480.5n
 let c8_down_mv = abs(c8_down_at - c8_down_end) * 1e3
-* C9 falls while every lower plate rises, as in a calibration exchange, reported beside the budget
-meas tran exchange_at find v(b9) at=5156.5n
-meas tran exchange_end find v(b9) at=5880.5n
-let exchange_mv = abs(exchange_at - exchange_end) * 1e3
 let settle_error_mv = max(max(c9_up_mv, c9_down_mv), max(c8_up_mv, c8_down_mv))
-print c9_up_mv c9_down_mv c8_up_mv c8_down_mv settle_error_mv exchange_mv
+print c9_up_mv c9_down_mv c8_up_mv c8_down_mv settle_error_mv
+
+* the rising plate of each exchange, which the falling plates kick after their delay
+meas tran cal_c9_at find v(b9) at=5141.125n
+meas tran cal_c9_end find v(b9) at=5880.5n
+let cal_c9_up_mv = abs(cal_c9_at - cal_c9_end) * 1e3
+meas tran cal_c8_at find v(b8) at=6641.125n
+meas tran cal_c8_end find v(b8) at=7380.5n
+let cal_c8_up_mv = abs(cal_c8_at - cal_c8_end) * 1e3
+meas tran trial_b8_at find v(b8) at=8141.125n
+meas tran trial_b8_end find v(b8) at=8880.5n
+let trial_b8_up_mv = abs(trial_b8_at - trial_b8_end) * 1e3
+let exchange_mv = max(max(cal_c9_up_mv, cal_c8_up_mv), trial_b8_up_mv)
+print cal_c9_up_mv cal_c8_up_mv trial_b8_up_mv exchange_mv
+
+* lowest plates from 100 ns on, untrimmed b0 to b4 and dummy, trimmed b5 to b9
+let late = time gt 100n
+let lowest = 10 + 0 * time
+foreach net b4 b3 b2 b1 b0 bd
+  let lowest = lowest * (lowest le v($net)) + v($net) * (lowest gt v($net))
+end
+let untrimmed = lowest + 10 * (1 - late)
+let lowest = 10 + 0 * time
+foreach net b9 b8 b7 b6 b5
+  let lowest = lowest * (lowest le v($net)) + v($net) * (lowest gt v($net))
+end
+let trimmed = lowest + 10 * (1 - late)
+let plate_min_v = vecmin(untrimmed)
+let trimmed_plate_min_v = vecmin(trimmed)
+print plate_min_v trimmed_plate_min_v
+
+* the same in each exchange
+meas tran cal_up_untrimmed_v min untrimmed from=5000n to=6000n
+meas tran cal_up_trimmed_v min trimmed from=5000n to=6000n
+meas tran cal_down_untrimmed_v min untrimmed from=6500n to=7500n
+meas tran cal_down_trimmed_v min trimmed from=6500n to=7500n
+meas tran trial_untrimmed_v min untrimmed from=8000n to=9000n
+meas tran trial_trimmed_v min trimmed from=8000n to=9000n
+meas tran top_max_v max v(top) from=100n to=9000n
 
 * charge drawn from the reference by the C9 step, recovery of the 100 nF included
 meas tran ref_c9 integ i(vref) from=1000n to=2000n
@@ -118,7 +161,7 @@ let ref_charge_c9_pc = -ref_c9 * 1e12
 print ref_charge_c9_pc
 
 * driver bank and trim switch supply
-meas tran idd avg i(vbank) from=0 to=6000n
+meas tran idd avg i(vbank) from=0 to=9000n
 let idd_ua = -idd * 1e6
 print idd_ua
 .endc
