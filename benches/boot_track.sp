@@ -1,4 +1,4 @@
-boot tracking on the dac at 0 V, 1.2 V and a 0.377 V/us ramp
+boot tracking on the dac at 0 V, 1.2 V and a 0.377 V/us ramp, with the largest device voltages
 
 * supplies and reference
 Vdd vdd 0 {vdd}
@@ -8,16 +8,19 @@ Vref vref_source 0 {vref}
 Rref vref_source vref 2
 Cref vref 0 100n
 
-* input through 100 ohm, 0 V, 1.2 V, then a ramp across the third tracking window
-Vin vin_source 0 PWL(0 0 3000n 0 3001n 1.2 8000n 1.2 8001n 0.3 10500n 0.3 11750n 0.77125 15500n 0.77125)
+* input through 100 ohm: 0 V, then 1.2 V with a step to 1.0 V and back, then a ramp across the third tracking window
+Vin vin_source 0 PWL(0 0 3000n 0 3001n 1.2 6000n 1.2 6001n 1.0 6300n 1.0 6301n 1.2 8000n 1.2 8001n 0.3
++ 10500n 0.3 11750n 0.77125 15500n 0.77125)
 Rin vin_source vin 100
 
-* controller edges, frames of 16 cycles of 312.5 ns starting with r0 at 500 ns
-Vtrk trk_source 0 PULSE(0 {vdd} 500n 1n 1n 1249n 5000n)
-Vrst rst_source 0 PULSE({vdd} 0 1750n 1n 1n 3592.75n 5000n)
-Vaz az_source 0 PULSE({vdd} 0 1906.25n 1n 1n 3436.5n 5000n)
-Ven en_source 0 PULSE({vdd} 0 343.75n 1n 1n 1874n 5000n)
-Vcode code_source 0 PWL(0 {vdd} 2062.5n {vdd} 2063.5n 0 7062.5n 0 7063.5n {vdd} 12062.5n {vdd} 12063.5n 0)
+* controller edges, frames of 16 cycles of 312.5 ns with r0 at 500 ns
+* every plate is driven to vref until r0, tracking runs from f0 to r4, the msb trial is set up at f0
+* and en rises at f5
+Vtrk trk_source 0 PULSE(0 {vdd} 655.75n 1n 1n 1092.75n 5000n)
+Vrst rst_source 0 PULSE({vdd} 0 1749.5n 1n 1n 3592.75n 5000n)
+Vaz az_source 0 PULSE({vdd} 0 1593.25n 1n 1n 3749n 5000n)
+Ven en_source 0 PULSE({vdd} 0 499.5n 1n 1n 1717.75n 5000n)
+Vcode code_source 0 PULSE({vdd} 0 655.75n 1n 1n 4686.5n 5000n)
 Vhigh high_source 0 {vdd}
 Xtrk trk_source vss vss vdd_logic vdd_logic trk sky130_fd_sc_hd__buf_2
 Xrst rst_source vss vss vdd_logic vdd_logic rst sky130_fd_sc_hd__buf_2
@@ -31,7 +34,7 @@ Vboot vdd_boot 0 {vdd}
 Xboot vin trk b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd vdd_boot vss boot
 
 * drivers at the sizes core uses, every trim element enabled for the heaviest load
-Xdrv_b9 code en b9 vref vdd vss dacdrv size=8
+Xdrv_b9 high en b9 vref vdd vss dacdrv size=8
 Xdrv_b8 code en b8 vref vdd vss dacdrv size=4
 Xdrv_b7 code en b7 vref vdd vss dacdrv size=2
 Xdrv_b6 code en b6 vref vdd vss dacdrv size=1
@@ -88,19 +91,22 @@ Xpreamp top vref rst az 0 outp outn ibias vdd vss preamp
 Xbias ibias vdd vss bias
 
 .options reltol=1e-4
-.save v(b9) v(b8) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(bd) v(t9_6) v(t5_6) v(vin_source) v(vin) v(trk) v(vdd) v(vdd_boot) i(vboot)
-.save v(xboot.gate) v(xboot.boost_top) v(xboot.boost_bottom) v(xboot.pass_gate) v(xboot.off_stack) v(xboot.hold) v(xboot.track)
+.save v(b9) v(b8) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(bd) v(t9_6) v(t5_6)
+.save v(vin_source) v(vin) v(trk) v(vdd) v(vss) v(vdd_boot) i(vboot)
+.save v(xboot.fast1) v(xboot.fast2) v(xboot.delay1) v(xboot.delay2) v(xboot.delay3) v(xboot.delay4)
+.save v(xboot.hold) v(xboot.track) v(xboot.late_fast) v(xboot.late_slow) v(xboot.hold_late)
+.save v(xboot.gate) v(xboot.boost_top) v(xboot.boost_bottom) v(xboot.pass_gate) v(xboot.off_stack)
 
 .control
 tran 0.1n 15500n 0 1n
 
-* time constant from the last decade of the settling error, falling to 0 V and rising to 1.2 V
+* time constant from the last decade of the settling error, falling from vref to 0 V and rising to 1.2 V
 let tau_step = 0
 foreach net b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd t9_6 t5_6
-  meas tran fall_a when v($net)=0.01 fall=1 from=500n to=1750n
-  meas tran fall_b when v($net)=0.001 fall=1 from=500n to=1750n
-  meas tran rise_a when v($net)=1.19 rise=1 from=5500n to=6750n
-  meas tran rise_b when v($net)=1.199 rise=1 from=5500n to=6750n
+  meas tran fall_a when v($net)=0.01 fall=1 from=600n to=1750n
+  meas tran fall_b when v($net)=0.001 fall=1 from=600n to=1750n
+  meas tran rise_a when v($net)=1.19 rise=1 from=6300n to=6700n
+  meas tran rise_b when v($net)=1.199 rise=1 from=6300n to=6700n
   let tau_fall_ns = (fall_b - fall_a) / ln(10) * 1e9
   let tau_rise_ns = (rise_b - rise_a) / ln(10) * 1e9
   let tau_step = max(tau_step, max(tau_fall_ns, tau_rise_ns))
@@ -137,52 +143,81 @@ meas tran iboot avg i(vboot) from=5000n to=15000n
 let idd_ua = -iboot * 1e6
 print idd_ua
 
-* gate oxide, |Vgs| and |Vgd| of every device on a boosted node
-* steady means inside tracking, in the hold before en rises, and in conversion, away from the edges
-let steady = 0 * time
-foreach start 500n 5500n 10500n
-  let r0 = $start
-  let steady = steady + (time gt r0 + 300n) * (time lt r0 + 1240n)
-  let steady = steady + (time gt r0 + 1400n) * (time lt r0 + 1700n)
-  let steady = steady + (time gt r0 + 2000n) * (time lt r0 + 4300n)
+* largest |Vgs|, |Vgd| and |Vds| of every device in boot over the whole run, and |Vgb| while it is off,
+* that is while neither Vgs nor Vgd turns it on by 0.5 V
+* each device is six words: name, polarity (1 nmos, -1 pmos), drain, gate, source, bulk,
+* taken from the netlist of boot, so the list must change with the cell
+* a net that was not saved leaves 1000 V for its device, so the figure fails rather than skipping it
+define stress(d, g, s, b, k) max(max(vecmax(abs(g - s)), vecmax(abs(g - d))), max(vecmax(abs(d - s)), vecmax(abs(g - b) * ((k * (g - s)) lt 0.5) * ((k * (g - d)) lt 0.5))))
+let device_peak_v = 0
+set worst = none
+let field = 0
+foreach word
++ m1 -1 xboot.fast1 trk vdd_boot vdd_boot
++ m2 1 xboot.fast1 trk vss vss
++ m3 -1 xboot.fast2 xboot.delay1 vdd_boot vdd_boot
++ m4 1 xboot.fast2 xboot.delay1 vss vss
++ m5 -1 xboot.delay3 xboot.delay2 vdd_boot vdd_boot
++ m6 1 xboot.delay3 xboot.delay2 vss vss
++ m7 -1 xboot.delay4 xboot.delay3 vdd_boot vdd_boot
++ m8 1 xboot.delay4 xboot.delay3 vss vss
++ m9 -1 xboot.hold xboot.delay4 vdd_boot vdd_boot
++ m10 1 xboot.hold xboot.delay4 vss vss
++ m11 -1 xboot.track xboot.hold vdd_boot vdd_boot
++ m12 1 xboot.track xboot.hold vss vss
++ m13 -1 xboot.boost_top xboot.gate vdd_boot xboot.boost_top
++ m14 1 xboot.boost_bottom xboot.hold vss vss
++ m15 -1 xboot.gate xboot.pass_gate xboot.boost_top xboot.boost_top
++ m16 -1 xboot.pass_gate xboot.gate xboot.boost_top xboot.boost_top
++ m17 1 xboot.pass_gate xboot.track xboot.boost_bottom vss
++ m18 1 xboot.pass_gate xboot.gate xboot.boost_bottom vss
++ m19 1 vin xboot.gate xboot.boost_bottom vss
++ m20 1 xboot.gate vdd_boot xboot.off_stack vss
++ m21 1 xboot.off_stack xboot.hold vss vss
++ m22 1 vin xboot.gate b9 vss
++ m23 1 vin xboot.gate b8 vss
++ m24 1 vin xboot.gate b7 vss
++ m25 1 vin xboot.gate b6 vss
++ m26 1 vin xboot.gate b5 vss
++ m27 1 vin xboot.gate b4 vss
++ m28 1 vin xboot.gate b3 vss
++ m29 1 vin xboot.gate b2 vss
++ m30 1 vin xboot.gate b1 vss
++ m31 1 vin xboot.gate b0 vss
++ m32 1 vin xboot.gate bd vss
++ m33 -1 xboot.late_fast xboot.hold vdd_boot vdd_boot
++ m34 1 xboot.late_fast xboot.hold vss vss
++ m35 -1 xboot.hold_late xboot.late_slow vdd_boot vdd_boot
++ m36 1 xboot.hold_late xboot.late_slow vss vss
++ m37 1 xboot.boost_bottom xboot.hold_late vss vss
++ m38 -1 xboot.off_stack xboot.hold vdd_boot vdd_boot
+  let field = field + 1
+  if field = 1
+    set name = $word
+  end
+  if field = 2
+    let polarity = $word
+  end
+  if field = 3
+    set drain = $word
+  end
+  if field = 4
+    set gate = $word
+  end
+  if field = 5
+    set source = $word
+  end
+  if field = 6
+    let peak = 1e3
+    let peak = stress(v($drain), v($gate), v($source), v($word), polarity)
+    if peak > device_peak_v
+      let device_peak_v = peak
+      set worst = $name
+    end
+    let field = 0
+  end
 end
-let vgs_max_v = 0
-let vgs_peak_v = 0
-let stress = abs(v(xboot.gate) - v(vdd_boot))
-let vgs_max_v = max(vgs_max_v, vecmax(stress * steady))
-let vgs_peak_v = max(vgs_peak_v, vecmax(stress))
-let stress = abs(v(xboot.gate) - v(xboot.boost_top))
-let vgs_max_v = max(vgs_max_v, vecmax(stress * steady))
-let vgs_peak_v = max(vgs_peak_v, vecmax(stress))
-let stress = abs(v(xboot.pass_gate) - v(xboot.boost_top))
-let vgs_max_v = max(vgs_max_v, vecmax(stress * steady))
-let vgs_peak_v = max(vgs_peak_v, vecmax(stress))
-let stress = abs(v(xboot.pass_gate) - v(xboot.gate))
-let vgs_max_v = max(vgs_max_v, vecmax(stress * steady))
-let vgs_peak_v = max(vgs_peak_v, vecmax(stress))
-let stress = abs(v(xboot.track) - v(xboot.pass_gate))
-let vgs_max_v = max(vgs_max_v, vecmax(stress * steady))
-let vgs_peak_v = max(vgs_peak_v, vecmax(stress))
-let stress = abs(v(xboot.track) - v(xboot.boost_bottom))
-let vgs_max_v = max(vgs_max_v, vecmax(stress * steady))
-let vgs_peak_v = max(vgs_peak_v, vecmax(stress))
-let stress = abs(v(xboot.gate) - v(xboot.boost_bottom))
-let vgs_max_v = max(vgs_max_v, vecmax(stress * steady))
-let vgs_peak_v = max(vgs_peak_v, vecmax(stress))
-let stress = abs(v(xboot.gate) - v(vin))
-let vgs_max_v = max(vgs_max_v, vecmax(stress * steady))
-let vgs_peak_v = max(vgs_peak_v, vecmax(stress))
-let stress = abs(v(vdd_boot) - v(xboot.off_stack))
-let vgs_max_v = max(vgs_max_v, vecmax(stress * steady))
-let vgs_peak_v = max(vgs_peak_v, vecmax(stress))
-let stress = abs(v(xboot.hold) - v(xboot.off_stack))
-let vgs_max_v = max(vgs_max_v, vecmax(stress * steady))
-let vgs_peak_v = max(vgs_peak_v, vecmax(stress))
-foreach net b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd
-  let stress = abs(v(xboot.gate) - v($net))
-  let vgs_max_v = max(vgs_max_v, vecmax(stress * steady))
-  let vgs_peak_v = max(vgs_peak_v, vecmax(stress))
-end
-print vgs_max_v vgs_peak_v
+print device_peak_v
+echo "worst device: xboot.$worst"
 .endc
 .end

@@ -12,17 +12,18 @@ vinsource vin_source 0 {256.3*1.2/1024}
 rin vin_source vin 100
 
 * frame at 55 % duty: r0 at 400 ns, period 312.5 ns, high 171.875 ns
+* the msb trial is set up at f0 while the drivers are off, and en alone rises at f5
 * f0 571.875, f3 1509.375, r4 1650, f5 2134.375, r6 2275, f6 2446.875, r7 2587.5
 vtrk trk_source 0 pwl(0 0 571.375n 0 572.375n {vdd} 1649.5n {vdd} 1650.5n 0)
 vrst rst_source 0 pwl(0 {vdd} 1649.5n {vdd} 1650.5n 0)
 vaz az_source 0 pwl(0 {vdd} 1508.875n {vdd} 1509.875n 0)
 ven en_source 0 pwl(0 {vdd} 399.5n {vdd} 400.5n 0 2133.875n 0 2134.875n {vdd})
 vd9 d9_source 0 pwl(0 {vdd} 2446.375n {vdd} 2447.375n 0)
-vd8 d8_source 0 pwl(0 {vdd} 2133.875n {vdd} 2134.875n 0 2446.375n 0 2447.375n {vdd})
-vlower lower_source 0 pwl(0 {vdd} 2133.875n {vdd} 2134.875n 0)
+vd8 d8_source 0 pwl(0 {vdd} 571.375n {vdd} 572.375n 0 2446.375n 0 2447.375n {vdd})
+vlower lower_source 0 pwl(0 {vdd} 571.375n {vdd} 572.375n 0)
 
 * after the settled value is read, d0 steps by one lsb to measure the preamp gain at top
-vd0 d0_source 0 pwl(0 {vdd} 2133.875n {vdd} 2134.875n 0 3446.375n 0 3447.375n {vdd})
+vd0 d0_source 0 pwl(0 {vdd} 571.375n {vdd} 572.375n 0 3446.375n 0 3447.375n {vdd})
 
 * the strongarm fires for b9 at r6 only. The b8 trial is then held without a fire, so
 * the value that the latch would sample at r7 can be compared with the settled value

@@ -6,7 +6,9 @@ through it: headroom, range, stability and start-up at the worst corner with
 real loads, the controller's sequences, and the CPU time of the longest run.
 Each fault found is listed below with the change made to the plan and the test
 or run that covers it. R13 was found later, in the first transistor run, and
-changed the frame timing. It was worked through in the same way. Numbers are estimates from that check, to be confirmed
+changed the frame timing. R14 to R16 came from a second check of the plan, and
+R17 to R20 from reading the first cut's waveforms at every corner with the
+boot, plate and top nodes saved. They were worked through in the same way. Numbers are estimates from that check, to be confirmed
 by the runs named. Where the covering test is not built yet, the table names
 the part of the work that brings it, and signoff/pending holds the item.
 
@@ -161,6 +163,73 @@ the part of the work that brings it, and signoff/pending holds the item.
        error of 0.02 LSB at the last trials; it was run by hand and is not
        kept.
 
+   * - R14
+     - track fell at r4 while the sampling switches still conducted for about
+       4 ns. A multiplexer that steps from 0 V to 1.2 V on that edge lifts the
+       floating top plate by up to 1.15 V, above vdd, and forward-biases the
+       reset switch's drain, so the sample is corrupted. DC and sine benches
+       never show it.
+     - serious
+     - track falls at f4, half a cycle after the sampling instant.
+     - frame bench at every corner, vin stepped by full scale (2.5 to
+       1021.5 LSB and back) as track falls, row track_step (1 LSB).
+   * - R15
+     - At 55 % duty a trial has 140.6 ns before its fire, and the driver and
+       the preamp settle in series. Near vin = 0.3 V, where b9 clears and b8
+       sets, up to 0.6 LSB of residue at the latch is a missing code that DC
+       points at code centres never show.
+     - serious
+     - The chain is budgeted to 0.1 LSB at the fire at 55 % duty, and the
+       residue goes into the model.
+     - settle deck at every corner, row settle_residue (0.1 LSB); the
+       converter at 55 % duty at ss_cold (make converter-duty).
+   * - R16
+     - Plates released at 0 V met the boosted gate at vin + vdd when tracking
+       started, 2.46 V from gate to plate at tt and 2.48 V at ff_hot for 2 to
+       3 ns every frame.
+     - serious
+     - Every plate, dummy included, is driven to vref from f15 to r0 with the
+       top in reset, en falls at r0 and tracking starts at f0.
+     - converter bench, device_peak_v over the whole run at every corner,
+       row device_peak (1.95 V); controller test edge table.
+   * - R17
+     - In calibration the lower group's NMOS pull-downs are faster than C9's
+       PMOS pull-up, so C9's plate was kicked to -0.65 V at tt and -0.69 V at
+       ss_cold. Every enabled C9 trim switch then had 2.45 V from gate to
+       plate, and C9's sampling switch conducted.
+     - serious
+     - Rising plates lead falling ones at every configuration change, set in
+       the driver cell.
+     - dacdrv_settle bench in both calibration directions; converter bench
+       rows plate_min (-0.3 V) and trimmed_plate_min (-0.06 V) at every
+       corner, calibration included.
+   * - R18
+     - Inside boot the bootstrap capacitor's bottom plate dipped to -0.41 V
+       at turn-on while M17's gate was at vdd, 2.30 V across it at ff_hot.
+     - serious
+     - The bottom plate is held at vss until the boosted gate has risen. Gate
+       to bulk counts only while a device is off.
+     - boot_track bench (device_peak_v of every device in boot) at three
+       corners; converter bench row device_peak.
+   * - R19
+     - Comparator noise of about 122 uV at 85 C, twice its budget, left a
+       worst MSB residual of 0.2504 LSB at ff_hot.
+     - serious
+     - The preamp is band-limited while cal is high, and each calibration
+       comparison takes five cycles so that it settles.
+     - trim bench noise_uv (the noise the search sees) and msb_error with
+       30 samples at every corner on the extracted DAC; the converter bench's
+       CPU time (cpu_s).
+   * - R20
+     - The controller's netlist, at about 1.25 CPU minutes a simulated
+       microsecond, cannot run through reset and calibration before the
+       conversions at tt.
+     - serious
+     - The netlist starts in the state the RTL reached after calibration and
+       runs one or two frames.
+     - comes with the controller's synthesised netlist; supply_current stays
+       on the pending list until then.
+
 Cases worked through without a fault: the top plate stays between 0.62 and
 1.78 V and the reset PMOS stays off at 1.78 V; the 64 mV forward bias at
 1.71 V passes about 10 fA; a full-scale channel step at r0 settles before r4;
@@ -169,3 +238,11 @@ inputs 0.1 V beyond either end clip to 0 or 1023; the trim step of 0.112 to
 droop of about 30 uV at the MSB decision; the latch has over 140 ns to
 resolve; a slower clock or a reset mid-calibration; the controller's current
 fits 15 uA at 3.2 MHz.
+
+Cases of the second round worked through without a fault: with plates at vref
+the largest gate-to-plate voltage at the start of tracking is vdd; at f15 the
+reset switch holds the top plate while every plate rises; tracking keeps about
+54 time constants at 55 % duty; about 2.4 uV of reference droop remains when az
+falls at f3; a channel step at f4 moves only floating plates that f5
+overwrites; a reset at any time leaves trk and en low and rst high; dout needs
+its own register from f15 to r0, since d then holds the precharge level.

@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 20 990 0 0 {name=p100 lab=nand_stack}
 C {devices/lab_pin.sym} 20 1050 0 0 {name=p101 lab=vss}
 C {devices/lab_pin.sym} -20 1020 2 0 {name=p102 lab=en}
 C {devices/lab_pin.sym} 20 1020 0 0 {name=p103 lab=vss}
-T {en gates the delay, so plates released at r0 are not driven to vref again when en rises at f5} -100 1090 0 0 0.2 0.2 {}
+T {the delay starts from d and en together, so a driver that en turns on never holds its plate at vref for an old d} -100 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 780 0 0 {name=M21 L=1.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 750 0 0 {name=p104 lab=vdd}
 C {devices/lab_pin.sym} 470 810 0 0 {name=p105 lab=delay2}
@@ -221,8 +221,8 @@ C {devices/lab_pin.sym} 1520 930 0 0 {name=p141 lab=vss}
 C {devices/lab_pin.sym} 1480 900 2 0 {name=p142 lab=delay5}
 C {devices/lab_pin.sym} 1520 900 0 0 {name=p143 lab=vss}
 T {L 8} 1540 920 0 0 0.2 0.2 {}
-T {from the controller edge, delay4 falls about 6 ns later at ff_hot and 8 ns at ss_cold,} 450 960 0 0 0.2 0.2 {}
-T {delay6 about 43 ns and 67 ns} 450 985 0 0 0.2 0.2 {}
+T {from the controller edge, the pull-up lets go after about 6 ns at ff_hot and 8 ns at ss_cold,} 450 960 0 0 0.2 0.2 {}
+T {and the strong pull-down turns on after about 43 ns and 67 ns} 450 985 0 0 0.2 0.2 {}
 T {output devices} 1800 -400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -120 0 0 {name=M11 L=0.35 W="'2*size'" nf=2 mult=1 ad="'1*(2*size)/2*0.29'" pd="'2*((2*size)/2+0.29)'" as="'2*(2*size)/2*0.29'" ps="'4*((2*size)/2+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -150 0 0 {name=p144 lab=vref}

@@ -66,6 +66,10 @@ SIGNOFF OPEN.
 | `make run` | Runs the whole converter on transistors at the typical corner and prints its codes (`CORNER=ss_cold` or `ff_hot` for the others). |
 | `make sim-BENCH` | Runs one bench of signoff/cupcal.toml at `CORNER` (default tt). |
 | `make core-ramp` | The sampling ramp bench of the design review at tt and ss_cold. |
+| `make layout` | Draws the capacitor DAC from layout/cdac.tcl into build/layout/cdac.gds. |
+| `make doc/cdac_layout.png` | Redraws the layout picture in doc/ from the GDS (scripts/plot_layout.py). |
+| `make crossings` | The shortest bench of each block at the crossings of the supply, temperature and process ranges (benches/records.toml). |
+| `make converter-mismatch`, `converter-saturation`, `converter-duty`, `power-up`, `power-up-early` | Recorded whole-converter runs: three mismatch seeds, the saturating MSB trial at ss_cold, 55 % clock duty at ss_cold, and a power-up with vdd ramping over 20 us and rst_n released at 1.71 V or at 1.5 V. |
 | `make test-ctrl` | The controller's self-checking testbench in Icarus. |
 | `make test-ctrl-checks` | Tests of that testbench's own checks, with planted controller bugs applied to copies. |
 
@@ -78,7 +82,8 @@ SIGNOFF OPEN.
 | xschem | Leaf cell schematics, netlisted into build/xschem |
 | Icarus Verilog | Controller RTL, its testbench and the calibration search of the trim bench |
 | Yosys | Synthesis check of the controller (read_slang) |
-| Python 3 with pytest | Bench scripts and their tests |
+| Magic, netgen, KLayout | The DAC's layout script, and the DRC, LVS and extraction that signoff runs on it |
+| Python 3 with pytest and numpy | Bench scripts, waveform measurements and their tests |
 | SKY130A PDK | Device models and standard cells under `$PDK_ROOT` |
 
 `.ci/run` installs the Debian and Python packages that the project uses and
