@@ -16,7 +16,7 @@ exchanged, storing the rounded mean of the two words. The controller then keeps
 the five words and converts.
 
 ```
-            trk                                  rst, az              clk_cmp
+            trk                                  rst, az, cal         clk_cmp
              |                                      |                    |
 vin ---[boot: 11 bootstrapped NMOS]--+          +---+-------+       +----+----+
                                      b9..b0,bd  | preamp    |  outp | latch   |  cmp
@@ -32,31 +32,43 @@ clk, rst_n -------------------------> [cupcal_ctrl]  <--------------------------
 
 ## Results
 
-The figures below come from the last `signoff run signoff/cupcal.toml`, run by
-`.ci/run` in a fresh clone. Every one is simulated on the schematic (xschem
-netlists with junction areas and estimated wire loads); no layout is drawn yet.
-The trim rows hold 30 mismatch samples at each corner.
+The figures below come from the full `signoff run signoff/cupcal.toml` at
+commit 9c1f525. The whole-converter, frame and trim figures are simulated with
+the DAC extracted from its layout and every other cell from its schematic
+(xschem netlists with junction areas and estimated wire loads). The trim rows
+hold 30 mismatch samples at each corner. Limits are the specification's, and
+the last rows are the project's own.
 
-| Row (specification limit) | tt | ss_cold | ff_hot | Status |
+| Row (limit) | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|
 | convert_typical, worst \|code - ideal\| (1 LSB) | 0 | | | met |
 | convert_corners, worst \|code - ideal\| (1 LSB) | 0 | 0 | 0 | met |
-| msb_error after calibration, worst sample (0.25 LSB) | 0.158 | 0.226 | 0.2504 | missed at ff_hot, pending |
-| msb_error_before_trim, worst sample (reported) | 0.110 | 2.65 | 2.62 | stretch |
-| trim_range, least sample (3 LSB) | 6.40 | 4.98 | 5.06 | met |
-| trim_step, worst sample (0.25 LSB) | 0.138 | 0.151 | 0.124 | met |
+| msb_error after calibration, worst sample (0.25 LSB) | 0.133 | 0.190 | 0.217 | met |
+| msb_error_before_trim, worst sample (reported) | 1.37 | 3.58 | 0.94 | stretch |
+| trim_range, least sample (3 LSB) | 5.77 | 6.92 | 5.90 | met |
+| trim_step, worst sample (0.25 LSB) | 0.143 | 0.153 | 0.133 | met |
 | supply_current (80 uA) | not measured | | | pending |
 | model_agreement, dnl, inl, sndr, sfdr | not built | | | pending |
 | logic_bench, logic_reset, flow rows | not built | | | pending |
+| track_step, code against the held value (1 LSB) | 0 | 0 | 0 | met |
+| settle_residue at 55 % duty (0.1 LSB) | 0.038 | 0.051 | 0.030 | met |
+| calibration_noise, the noise the search sees, estimate from .noise (60 uV) | 50.9 | 49.0 | 56.9 | met |
+| device_peak (1.95 V) | 2.49 | 2.36 | 2.61 | missed, pending |
+| plate_min (-0.3 V) | -0.156 | -0.134 | -0.280 | met |
+| trimmed_plate_min (-0.06 V) | -0.091 | -0.043 | -0.301 | missed, pending |
 
 The converter bench converts 51.5, 358.5, 665.5 and 972.5 LSB after calibration
-and read 51, 358, 665 and 972 at every corner. The analog core draws 32.6 uA
-at tt (27.6 uA at ss_cold, 39.8 uA at ff_hot) averaged over the four
-conversions; this figure (idd_analog_ua) leaves out the controller, which is
-why supply_current stays open. The planted fault, a trim array wired in
-reverse bit order, fails trim_step as it must. signoff/pending lists
-everything that is not met or not built, with its reason, and the run ends
-SIGNOFF OPEN.
+and read 51, 358, 665 and 972 at every corner. The analog core draws 33.6 uA at
+tt (28.5 uA at ss_cold, 40.9 uA at ff_hot) averaged over the four conversions.
+This figure (idd_analog_ua) leaves out the controller, which is why
+supply_current stays open. The device voltage misses come from the plate
+driver's long-channel delay stages, and the trimmed plate miss from the
+bench's start before the controller's reset reaches its outputs (see
+doc/design_notes.rst). `signoff run signoff/cdac.toml` holds the drawn DAC to
+zero DRC errors, an LVS match and its trim step, with a planted missing via
+that LVS catches. The planted trim fault, a trim array wired in reverse bit
+order, fails trim_step. signoff/pending lists everything that is not met or
+not built, with its reason, and the cupcal run ends SIGNOFF OPEN.
 
 ## Commands
 
