@@ -391,8 +391,9 @@ Recorded runs
        figure stayed within its budget. dacdrv_settle and settle were not run
        at the crossings.
    * - ``make converter-duty``, ``make converter-saturation``
-     - Started with the machine fully loaded and not finished at the time of
-       writing.
+     - The first runs were started at low priority beside the full signoff run
+       and timed out after signoff's 45 minutes of wall time with no figure.
+       converter-duty was started again on its own.
    * - ``make converter-mismatch``, ``make power-up``, ``make power-up-early``
      - Not run yet.
 
@@ -509,3 +510,10 @@ Design failures
        requirement holds the time constant near 12.5 ns in conversion.
      - In calibration only, the preamp runs at about 90 uA and is band-limited
        about five times (records in doc/attempts), 56.7 uV at ff_hot.
+   * - The planted trim fault (C7's trim array in reverse bit order) was not
+       caught in the fresh-clone CI run once the benches used the extracted
+       DAC.
+     - The patch changed only the schematic, and the trim bench simulates the
+       layout's extraction.
+     - The patch also labels C7's trim buses in reverse order in the layout
+       script, and the fault's build remakes the layout.
