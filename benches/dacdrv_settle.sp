@@ -97,6 +97,10 @@ Xbias ibias vdd vss bias
 
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13
 .save v(b9) v(b8) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(bd) v(top) i(vbank) i(vref)
+.save v(d9) v(d8) v(lower) v(en) v(vref) v(vdd_bank) v(vss)
+.save v(xdrv_b9.enb) v(xdrv_b9.gp) v(xdrv_b9.stack_p) v(xdrv_b9.weak_stack) v(xdrv_b9.gn) v(xdrv_b9.gw) v(xdrv_b9.gs)
+.save v(xdrv_b8.enb) v(xdrv_b8.gp) v(xdrv_b8.stack_p) v(xdrv_b8.weak_stack) v(xdrv_b8.gn) v(xdrv_b8.gw) v(xdrv_b8.gs)
+.save v(xdrv_b5.enb) v(xdrv_b5.gp) v(xdrv_b5.stack_p) v(xdrv_b5.weak_stack) v(xdrv_b5.gn) v(xdrv_b5.gw) v(xdrv_b5.gs)
 
 .control
 tran 0.1n 9000n 0 0.5n
@@ -117,7 +121,7 @@ let c8_down_mv = abs(c8_down_at - c8_down_end) * 1e3
 let settle_error_mv = max(max(c9_up_mv, c9_down_mv), max(c8_up_mv, c8_down_mv))
 print c9_up_mv c9_down_mv c8_up_mv c8_down_mv settle_error_mv
 
-* the rising plate of each exchange, which the falling plates kick after their delay
+* the rising plate of each exchange
 meas tran cal_c9_at find v(b9) at=5141.125n
 meas tran cal_c9_end find v(b9) at=5880.5n
 let cal_c9_up_mv = abs(cal_c9_at - cal_c9_end) * 1e3
@@ -154,6 +158,102 @@ meas tran cal_down_trimmed_v min trimmed from=6500n to=7500n
 meas tran trial_untrimmed_v min untrimmed from=8000n to=9000n
 meas tran trial_trimmed_v min trimmed from=8000n to=9000n
 meas tran top_max_v max v(top) from=100n to=9000n
+
+* largest |Vgs|, |Vgd| and |Vds| of every device in the b9, b8 and b5 drivers, and |Vgb| while it is off,
+* that is while neither Vgs nor Vgd turns it on by 0.5 V
+* each device is six words: name, polarity (1 nmos, -1 pmos), drain, gate, source, bulk,
+* taken from the netlist of dacdrv, so the list must change with the cell
+* a net that was not saved leaves 1000 V for its device, so the figure fails rather than skipping it
+define stress(d, g, s, b, k) max(max(vecmax(abs(g - s)), vecmax(abs(g - d))), max(vecmax(abs(d - s)), vecmax(abs(g - b) * ((k * (g - s)) lt 0.5) * ((k * (g - d)) lt 0.5))))
+let driver_peak_v = 0
+set worst = none
+let field = 0
+foreach word
++ xdrv_b9.m1 -1 xdrv_b9.enb en vdd_bank vdd_bank
++ xdrv_b9.m2 1 xdrv_b9.enb en vss vss
++ xdrv_b9.m3 -1 xdrv_b9.gp d9 vdd_bank vdd_bank
++ xdrv_b9.m4 -1 xdrv_b9.gp en vdd_bank vdd_bank
++ xdrv_b9.m5 1 xdrv_b9.gp d9 xdrv_b9.stack_p vss
++ xdrv_b9.m6 1 xdrv_b9.stack_p en vss vss
++ xdrv_b9.m7 -1 xdrv_b9.weak_stack d9 vdd_bank vdd_bank
++ xdrv_b9.m8 -1 xdrv_b9.gn xdrv_b9.enb xdrv_b9.weak_stack vdd_bank
++ xdrv_b9.m9 1 xdrv_b9.gn d9 vss vss
++ xdrv_b9.m10 1 xdrv_b9.gn xdrv_b9.enb vss vss
++ xdrv_b9.m13 -1 xdrv_b9.gw vss xdrv_b9.gn vdd_bank
++ xdrv_b9.m14 1 xdrv_b9.gw d9 vss vss
++ xdrv_b9.m16 1 xdrv_b9.gw xdrv_b9.enb vss vss
++ xdrv_b9.m15 -1 xdrv_b9.gs vss xdrv_b9.gn vdd_bank
++ xdrv_b9.m17 1 xdrv_b9.gs d9 vss vss
++ xdrv_b9.m18 1 xdrv_b9.gs xdrv_b9.enb vss vss
++ xdrv_b9.m11 -1 b9 xdrv_b9.gp vref vdd_bank
++ xdrv_b9.m12 1 b9 xdrv_b9.gw vss vss
++ xdrv_b9.m19 1 b9 xdrv_b9.gs vss vss
++ xdrv_b8.m1 -1 xdrv_b8.enb en vdd_bank vdd_bank
++ xdrv_b8.m2 1 xdrv_b8.enb en vss vss
++ xdrv_b8.m3 -1 xdrv_b8.gp d8 vdd_bank vdd_bank
++ xdrv_b8.m4 -1 xdrv_b8.gp en vdd_bank vdd_bank
++ xdrv_b8.m5 1 xdrv_b8.gp d8 xdrv_b8.stack_p vss
++ xdrv_b8.m6 1 xdrv_b8.stack_p en vss vss
++ xdrv_b8.m7 -1 xdrv_b8.weak_stack d8 vdd_bank vdd_bank
++ xdrv_b8.m8 -1 xdrv_b8.gn xdrv_b8.enb xdrv_b8.weak_stack vdd_bank
++ xdrv_b8.m9 1 xdrv_b8.gn d8 vss vss
++ xdrv_b8.m10 1 xdrv_b8.gn xdrv_b8.enb vss vss
++ xdrv_b8.m13 -1 xdrv_b8.gw vss xdrv_b8.gn vdd_bank
++ xdrv_b8.m14 1 xdrv_b8.gw d8 vss vss
++ xdrv_b8.m16 1 xdrv_b8.gw xdrv_b8.enb vss vss
++ xdrv_b8.m15 -1 xdrv_b8.gs vss xdrv_b8.gn vdd_bank
++ xdrv_b8.m17 1 xdrv_b8.gs d8 vss vss
++ xdrv_b8.m18 1 xdrv_b8.gs xdrv_b8.enb vss vss
++ xdrv_b8.m11 -1 b8 xdrv_b8.gp vref vdd_bank
++ xdrv_b8.m12 1 b8 xdrv_b8.gw vss vss
++ xdrv_b8.m19 1 b8 xdrv_b8.gs vss vss
++ xdrv_b5.m1 -1 xdrv_b5.enb en vdd_bank vdd_bank
++ xdrv_b5.m2 1 xdrv_b5.enb en vss vss
++ xdrv_b5.m3 -1 xdrv_b5.gp lower vdd_bank vdd_bank
++ xdrv_b5.m4 -1 xdrv_b5.gp en vdd_bank vdd_bank
++ xdrv_b5.m5 1 xdrv_b5.gp lower xdrv_b5.stack_p vss
++ xdrv_b5.m6 1 xdrv_b5.stack_p en vss vss
++ xdrv_b5.m7 -1 xdrv_b5.weak_stack lower vdd_bank vdd_bank
++ xdrv_b5.m8 -1 xdrv_b5.gn xdrv_b5.enb xdrv_b5.weak_stack vdd_bank
++ xdrv_b5.m9 1 xdrv_b5.gn lower vss vss
++ xdrv_b5.m10 1 xdrv_b5.gn xdrv_b5.enb vss vss
++ xdrv_b5.m13 -1 xdrv_b5.gw vss xdrv_b5.gn vdd_bank
++ xdrv_b5.m14 1 xdrv_b5.gw lower vss vss
++ xdrv_b5.m16 1 xdrv_b5.gw xdrv_b5.enb vss vss
++ xdrv_b5.m15 -1 xdrv_b5.gs vss xdrv_b5.gn vdd_bank
++ xdrv_b5.m17 1 xdrv_b5.gs lower vss vss
++ xdrv_b5.m18 1 xdrv_b5.gs xdrv_b5.enb vss vss
++ xdrv_b5.m11 -1 b5 xdrv_b5.gp vref vdd_bank
++ xdrv_b5.m12 1 b5 xdrv_b5.gw vss vss
++ xdrv_b5.m19 1 b5 xdrv_b5.gs vss vss
+  let field = field + 1
+  if field = 1
+    set name = $word
+  end
+  if field = 2
+    let polarity = $word
+  end
+  if field = 3
+    set drain = $word
+  end
+  if field = 4
+    set gate = $word
+  end
+  if field = 5
+    set source = $word
+  end
+  if field = 6
+    let peak = 1e3
+    let peak = stress(v($drain), v($gate), v($source), v($word), polarity)
+    if peak > driver_peak_v
+      let driver_peak_v = peak
+      set worst = $name
+    end
+    let field = 0
+  end
+end
+print driver_peak_v
+echo "worst driver device: $worst"
 
 * charge drawn from the reference by the C9 step, recovery of the 100 nF included
 meas tran ref_c9 integ i(vref) from=1000n to=2000n

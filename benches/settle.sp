@@ -61,7 +61,7 @@ save v(xcore.outp) v(xcore.outn) v(xcore.top) v(xcore.b8) v(xcore.b9) v(vref) v(
 tran 0.5n 4150n 0 0.5n
 let diff = v(xcore.outp) - v(xcore.outn)
 
-* b9 decision at r6, which must clear it
+* b9 decision at r6
 meas tran cmp_b9 find v(cmp) at=2440n
 
 * value at the b8 fire and after full settling

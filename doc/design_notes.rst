@@ -26,12 +26,17 @@ Cells
        1 to 64 trim units. Drawn by ``layout/cdac.tcl`` (see Drawn DAC below).
    * - trimsw
      - Low-threshold transmission gate (nfet_01v8_lvt 0.84/0.15, pfet_01v8_lvt
-       1.26/0.35 with its n-well on vdd) to the bit plate, nfet 0.42/0.15 to
-       vss when off, and a minimum inverter for the complement.
+       1.26/0.35 with its n-well on vdd) to the bit plate, an nfet to vss
+       when off (0.42 size/0.15, size 8, 4 and 2 for the 64, 32 and 16-unit
+       elements, else 1), and a minimum inverter for the complement.
    * - dacdrv
      - pfet_01v8_lvt pull-up from vref (W = 2 size, L = 0.35, n-well on vdd)
-       and nfet pull-down (W = size), gated in logic. core sets size to 8, 4,
-       2 and 1 for C9, C8, C7 and the rest.
+       and two nfet pull-downs, gated in logic: a weak one (W = 0.75 size,
+       L = 1) whose gate charges through an always-on 0.42 size/1 PMOS in
+       about 1 to 2 ns, and a strong one (W = 2 size) whose gate charges
+       through a 0.42/8 PMOS into an 8 x 8 um MIM in 40 to 100 ns. Rising
+       plates lead falling ones at every change. core sets size to 8, 4, 2
+       and 1 for C9, C8, C7 and the rest.
    * - boot
      - Bootstrap with a 15 x 15 um MIM boost capacitor (0.46 pF) and one NMOS
        switch per bottom-plate net on a common boosted gate, 6, 3, 1.5, 0.75
@@ -89,7 +94,9 @@ A conversion takes 16 cycles of 312.5 ns (r for rising, f for falling edges).
      - clk_cmp fires for b9 down to b0; the controller sets the next trial at
        each following falling edge.
 
-After reset the controller holds rst and az high for 16 cycles. Each
+From reset the controller holds rst and az high and drives every plate,
+dummy included, to vref, as at f15, so no plate floats; it keeps this for 16
+cycles after rst_n rises. Each
 calibration comparison then takes five cycles: rst falls at r0, az at f1, the
 DAC switches from configuration A to B at f2, clk_cmp fires at r4, and f4 ends
 the comparison with rst and az high and the next configuration A. cal is high
@@ -503,8 +510,38 @@ Design failures
      - The lower group's NMOS pull-downs were much faster than C9's PMOS
        pull-up, so the floating top plate dipped whenever C9 rose and the
        rest fell.
-     - The driver turns its pull-down on through a delay chain, first weak
-       and then strong, so that rising plates lead falling ones.
+     - The driver turns its pull-down on through a delay, first weak and
+       then strong, so that rising plates lead falling ones.
+   * - The first delayed driver put up to 2.61 V across its own delay devices
+       at ff_hot (xdrv9.xm18, gate to drain).
+     - Its delay chain used 1.5 um long NAND and inverter stages, whose
+       outputs followed the fast controller edges through their own
+       gate-drain capacitance and overshot the rails by up to 0.7 V, as boot's
+       first chain did.
+     - The delay comes from always-on PMOS resistors with their gates on vss
+       (0.42 size/1 for the weak gate, 0.42/8 into an 8 x 8 um MIM for the
+       strong one) fed by a short-channel nor, so no long-channel gate sees a
+       fast edge. The driver's worst device in dacdrv_settle is 1.85 V at tt,
+       1.80 V at ss_cold and 1.93 V at ff_hot.
+   * - In the converter run the trimmed plates reached -0.30 V at ff_hot and
+       the trim switches' PMOS 2.3 V.
+     - From reset to the first calibration comparison en was low, so every
+       plate floated; when the controller's reset reached rst the reset
+       switch took the top plate from its start value to vref and kicked the
+       floating plates to -0.48 V, from where they leaked back over
+       microseconds.
+     - In reset and for the 16 hold cycles the controller drives every plate
+       to vref, as at f15. The converter bench gives rst_n a falling edge at
+       1 ns, so the controller's reset reaches its outputs at once rather
+       than at the first clock edge.
+   * - With the plates and drivers mended the trim switches still reached
+       2.01 V at tt and 2.03 V at ff_hot (xm4 and xm5, gate to t).
+     - When tracking starts the plates fall from vref to vin in about 1.5 ns
+       and the reset switch lets the top plate dip to 0.36 V. A disabled
+       64-unit trim element, 170 fF to the top plate and parked at vss by a
+       0.42 um nfet, followed it down to -0.21 V.
+     - The park nfet scales with the element (size 8, 4 and 2 for 64, 32 and
+       16 units).
    * - Comparator noise 104 to 122 uV against the 60 uV budget.
      - With 30 uA the pair gives about 9 nV/rtHz a device, and the recovery
        requirement holds the time constant near 12.5 ns in conversion.

@@ -244,5 +244,14 @@ the largest gate-to-plate voltage at the start of tracking is vdd; at f15 the
 reset switch holds the top plate while every plate rises; tracking keeps about
 54 time constants at 55 % duty; about 2.4 uV of reference droop remains when az
 falls at f3; a channel step at f4 moves only floating plates that f5
-overwrites; a reset at any time leaves trk and en low and rst high; dout needs
-its own register from f15 to r0, since d then holds the precharge level.
+overwrites; dout needs its own register from f15 to r0, since d then holds the
+precharge level.
+
+A reset at any time leaves trk low and rst high. The plan also had en low in
+reset, which left every plate floating until calibration began: in the
+converter run the reset switch then kicked the floating plates to -0.48 V at
+ff_hot, and the trimmed plates were still at -0.30 V two cycles later. The
+controller instead drives every plate to vref in reset, as at f15 (en high, d
+and dd all ones). A reset that lands while tracking lets the drivers meet vin
+through the sampling switches for boot's turn-off delay, 2.6 to 5 ns
+(boot_track off_delay_ns), which this project accepts.

@@ -97,10 +97,11 @@ module cupcal_ctrl (
       trial_bit  <= 3'd6;
       first_word <= 7'd0;
       words      <= {5{MID_WORD}};
-      en_hold    <= 1'b0;
+      // plates driven to vref with top in reset, as at f15, so none floats
+      en_hold    <= 1'b1;
       trk_hold   <= 1'b0;
-      d          <= 10'd0;
-      dd         <= 1'b0;
+      d          <= PRECHARGE;
+      dd         <= 1'b1;
       az         <= 1'b1;
       rst_hold   <= 1'b1;
       fire       <= 1'b0;

@@ -96,6 +96,9 @@ def deck(settings, cosim, points, stop_ns, window, saved=(), duty=DUTY, ramp_ns=
     else:
         supply, reference = f"{vdd}", f"{vref}"
     pwl = " ".join(f"{t:.1f}n {v:.6f}" for t, v in points)
+    # from a dc start rst_n falls at 1 ns, so that the controller's reset
+    # reaches its outputs at once rather than at the first clock edge
+    reset_start = "0 0" if ramp_ns > 0 else f"0 {vdd} 0.5n {vdd} 1.5n 0"
     digital = " ".join("x" + name for name in CONTROLS)
     analog = " ".join("a" + name for name in CONTROLS)
     lines = [
@@ -117,7 +120,7 @@ def deck(settings, cosim, points, stop_ns, window, saved=(), duty=DUTY, ramp_ns=
         "",
         "* clock and reset",
         f"vclk clk 0 pulse(0 {vdd} {FIRST_EDGE_NS - 0.5}n 1n 1n {high_ns - 1}n {PERIOD_NS}n)",
-        f"vrstn rstn 0 pwl(0 0 {release - 0.5:.1f}n 0 {release + 0.5:.1f}n {vdd})",
+        f"vrstn rstn 0 pwl({reset_start} {release - 0.5:.1f}n 0 {release + 0.5:.1f}n {vdd})",
         "",
         "* controller rtl",
         "abridgein [clk rstn cmp] [xclk xrstn xcmp] bridgein",
@@ -176,10 +179,9 @@ def saved_nodes(stressed):
 def report_stress(stressed, raw_path):
     """Print the largest device voltage and the lowest plates from reset on.
 
-    The first clock cycles are left out because the controller's outputs are
-    unknown until its reset reaches them at the first falling edge, so the
-    bench starts with a floating top plate that its reset switch then snaps
-    to vref.
+    The first two cycles are left out: the bench starts from a dc operating
+    point with the controller's outputs unknown, and the reset that reaches
+    them at 1 ns takes the top plate and every bottom plate to vref at once.
     """
     vectors = devices.after(devices.read_raw(raw_path), STRESS_FROM_NS * 1e-9)
     peak, name, pair = devices.worst_device(stressed, vectors)

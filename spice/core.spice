@@ -12,37 +12,37 @@ xdac top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd t9_6 t9_5 t9_4 t9_3 t9_2 t9_1 t9_0 t8_
 + t6_1 t6_0 t5_6 t5_5 t5_4 t5_3 t5_2 t5_1 t5_0 vss cdac
 
 * trim switches
-xtrim9_6 b9 t9_6 trim34 vdd vss trimsw
-xtrim9_5 b9 t9_5 trim33 vdd vss trimsw
-xtrim9_4 b9 t9_4 trim32 vdd vss trimsw
+xtrim9_6 b9 t9_6 trim34 vdd vss trimsw size=8
+xtrim9_5 b9 t9_5 trim33 vdd vss trimsw size=4
+xtrim9_4 b9 t9_4 trim32 vdd vss trimsw size=2
 xtrim9_3 b9 t9_3 trim31 vdd vss trimsw
 xtrim9_2 b9 t9_2 trim30 vdd vss trimsw
 xtrim9_1 b9 t9_1 trim29 vdd vss trimsw
 xtrim9_0 b9 t9_0 trim28 vdd vss trimsw
-xtrim8_6 b8 t8_6 trim27 vdd vss trimsw
-xtrim8_5 b8 t8_5 trim26 vdd vss trimsw
-xtrim8_4 b8 t8_4 trim25 vdd vss trimsw
+xtrim8_6 b8 t8_6 trim27 vdd vss trimsw size=8
+xtrim8_5 b8 t8_5 trim26 vdd vss trimsw size=4
+xtrim8_4 b8 t8_4 trim25 vdd vss trimsw size=2
 xtrim8_3 b8 t8_3 trim24 vdd vss trimsw
 xtrim8_2 b8 t8_2 trim23 vdd vss trimsw
 xtrim8_1 b8 t8_1 trim22 vdd vss trimsw
 xtrim8_0 b8 t8_0 trim21 vdd vss trimsw
-xtrim7_6 b7 t7_6 trim20 vdd vss trimsw
-xtrim7_5 b7 t7_5 trim19 vdd vss trimsw
-xtrim7_4 b7 t7_4 trim18 vdd vss trimsw
+xtrim7_6 b7 t7_6 trim20 vdd vss trimsw size=8
+xtrim7_5 b7 t7_5 trim19 vdd vss trimsw size=4
+xtrim7_4 b7 t7_4 trim18 vdd vss trimsw size=2
 xtrim7_3 b7 t7_3 trim17 vdd vss trimsw
 xtrim7_2 b7 t7_2 trim16 vdd vss trimsw
 xtrim7_1 b7 t7_1 trim15 vdd vss trimsw
 xtrim7_0 b7 t7_0 trim14 vdd vss trimsw
-xtrim6_6 b6 t6_6 trim13 vdd vss trimsw
-xtrim6_5 b6 t6_5 trim12 vdd vss trimsw
-xtrim6_4 b6 t6_4 trim11 vdd vss trimsw
+xtrim6_6 b6 t6_6 trim13 vdd vss trimsw size=8
+xtrim6_5 b6 t6_5 trim12 vdd vss trimsw size=4
+xtrim6_4 b6 t6_4 trim11 vdd vss trimsw size=2
 xtrim6_3 b6 t6_3 trim10 vdd vss trimsw
 xtrim6_2 b6 t6_2 trim9 vdd vss trimsw
 xtrim6_1 b6 t6_1 trim8 vdd vss trimsw
 xtrim6_0 b6 t6_0 trim7 vdd vss trimsw
-xtrim5_6 b5 t5_6 trim6 vdd vss trimsw
-xtrim5_5 b5 t5_5 trim5 vdd vss trimsw
-xtrim5_4 b5 t5_4 trim4 vdd vss trimsw
+xtrim5_6 b5 t5_6 trim6 vdd vss trimsw size=8
+xtrim5_5 b5 t5_5 trim5 vdd vss trimsw size=4
+xtrim5_4 b5 t5_4 trim4 vdd vss trimsw size=2
 xtrim5_3 b5 t5_3 trim3 vdd vss trimsw
 xtrim5_2 b5 t5_2 trim2 vdd vss trimsw
 xtrim5_1 b5 t5_1 trim1 vdd vss trimsw

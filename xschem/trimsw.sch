@@ -9,6 +9,9 @@ C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=t}
 C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=on}
 C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=vdd}
 C {devices/ipin.sym} -300 160 0 0 {name=p5 lab=vss}
+C {devices/ipin.sym} -300 200 0 0 {name=p26 lab=size=1}
+T {size reaches the .subckt line as the label of this last pin.} -330 250 0 0 0.25 0.25 {}
+T {It scales the park device with the element, set on the instance line.} -330 275 0 0 0.25 0.25 {}
 T {complement of on} -100 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -110 0 0 {name=p6 lab=vdd}
@@ -37,9 +40,10 @@ C {devices/lab_pin.sym} 420 80 0 0 {name=p21 lab=vdd}
 T {lvt at its shortest length, carries the high inputs} 440 100 0 0 0.2 0.2 {}
 T {plain-threshold devices leave the mid-range in subthreshold at ss_cold} 300 180 0 0 0.2 0.2 {}
 T {disabled element} 700 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 40 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 40 0 0 {name=M5 L=0.15 W="'0.42*size'" nf=1 mult=1 ad="'0.42*size*0.29'" pd="'2*(0.42*size+0.29)'" as="'0.42*size*0.29'" ps="'2*(0.42*size+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 10 0 0 {name=p22 lab=t}
 C {devices/lab_pin.sym} 820 70 0 0 {name=p23 lab=vss}
 C {devices/lab_pin.sym} 780 40 2 0 {name=p24 lab=onb}
 C {devices/lab_pin.sym} 820 40 0 0 {name=p25 lab=vss}
-T {min, parks t at vss} 840 60 0 0 0.2 0.2 {}
+T {parks t at vss, width with the element so that a falling top plate} 840 60 0 0 0.2 0.2 {}
+T {cannot kick t below vss (-0.21 V at 0.42 um for 64 units)} 840 85 0 0 0.2 0.2 {}

@@ -125,10 +125,11 @@ module cupcal_ctrl_tb;
     e_free = 35'd0;
 
     if (g < HOLD_CYCLES) begin
-      if (!rising && g == HOLD_CYCLES - 1) begin
-        e_en = 1;
+      e_en = 1;
+      if (!rising && g == HOLD_CYCLES - 1)
         {e_d, e_dd} = configuration(0, 1);
-      end
+      else
+        {e_d, e_dd} = {PRECHARGE, 1'b1};
     end else if (g < CAL_CYCLES) begin
       q = (g - HOLD_CYCLES) / COMPARISON_CYCLES;
       p = (g - HOLD_CYCLES) % COMPARISON_CYCLES;
@@ -284,7 +285,7 @@ module cupcal_ctrl_tb;
   endtask
 
   task automatic check_reset_state(string where);
-    compare(where, {1'b0, 1'b1, 1'b1, 1'b0, 10'd0, 1'b0, MID_TRIM, 1'b0, 10'd0, 3'b000}, {64{1'b1}});
+    compare(where, {1'b0, 1'b1, 1'b1, 1'b1, PRECHARGE, 1'b1, MID_TRIM, 1'b0, 10'd0, 3'b000}, {64{1'b1}});
     check_cal(where, 1'b1);
     last_dout = 10'd0;
     stored_trim = MID_TRIM;
@@ -602,7 +603,7 @@ module cupcal_ctrl_tb;
       note_error("C5 and C6 words still at mid-scale when reset");
     rst_n = 0;
     #1;
-    if (clk_cmp !== 1'b0 || trim !== MID_TRIM || rst !== 1'b1 || en !== 1'b0)
+    if (clk_cmp !== 1'b0 || trim !== MID_TRIM || rst !== 1'b1 || en !== 1'b1 || d !== PRECHARGE)
       note_error("outputs not cleared at once by rst_n");
     repeat (3) @(negedge clk);
     model.seed = 11;
@@ -747,7 +748,7 @@ module cupcal_ctrl_tb;
 
     // edge table
     expect_at(15, 1);
-    expect_true("hold r15", e_rst && e_az && !e_en);
+    expect_true("hold r15 keeps plates on vref", e_rst && e_az && e_en && e_d == PRECHARGE && e_dd);
     expect_at(15, 0);
     expect_true("hold f15 applies C5 high", e_en && e_d == 10'b0000100000 && !e_dd);
     expect_at(16, 1);
