@@ -542,6 +542,18 @@ Design failures
        0.42 um nfet, followed it down to -0.21 V.
      - The park nfet scales with the element (size 8, 4 and 2 for 64, 32 and
        16 units).
+   * - boot's track inverter reached 1.971 V (xboot.xm11, drain to source)
+       at ff_hot in the converter run.
+     - At turn-off M17's gate node fell 1.45 V in about 40 ps while M17's
+       own coupling pulled it further, and the minimum inverter (0.84/0.42)
+       let it undershoot to -0.08 V. The undershoot alternates in sign from
+       one time step to the next, as the trapezoidal rule rings after a sharp
+       corner, so part of it is numerical; with Gear integration the worst
+       device was another boot inverter at 1.952 V and the run took a fifth
+       more CPU.
+     - The inverter is twice as wide (1.68/0.84): 1.948 V at ff_hot. The
+       other fast inverter outputs overshoot vdd by 40 to 55 mV at ff_hot
+       (1.93 to 1.945 V), which leaves the row little margin there.
    * - Comparator noise 104 to 122 uV against the 60 uV budget.
      - With 30 uA the pair gives about 9 nV/rtHz a device, and the recovery
        requirement holds the time constant near 12.5 ns in conversion.

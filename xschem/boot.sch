@@ -83,18 +83,18 @@ C {devices/lab_pin.sym} 1220 -190 0 0 {name=p53 lab=vss}
 C {devices/lab_pin.sym} 1180 -220 2 0 {name=p54 lab=delay4}
 C {devices/lab_pin.sym} 1220 -220 0 0 {name=p55 lab=vss}
 T {sharp edge} 1240 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -340 0 0 {name=M11 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -340 0 0 {name=M11 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -370 0 0 {name=p56 lab=vdd}
 C {devices/lab_pin.sym} 1520 -310 0 0 {name=p57 lab=track}
 C {devices/lab_pin.sym} 1480 -340 2 0 {name=p58 lab=hold}
 C {devices/lab_pin.sym} 1520 -340 0 0 {name=p59 lab=vdd}
 T {sharp edge} 1540 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -220 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -220 0 0 {name=M12 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -250 0 0 {name=p60 lab=track}
 C {devices/lab_pin.sym} 1520 -190 0 0 {name=p61 lab=vss}
 C {devices/lab_pin.sym} 1480 -220 2 0 {name=p62 lab=hold}
 C {devices/lab_pin.sym} 1520 -220 0 0 {name=p63 lab=vss}
-T {sharp edge} 1540 -200 0 0 0.2 0.2 {}
+T {holds M17 gate against its coupling} 1540 -200 0 0 0.2 0.2 {}
 T {bootstrap, boost capacitor precharged to vdd in hold} -100 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 160 0 0 {name=C1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 130 0 0 {name=p64 lab=boost_top}
