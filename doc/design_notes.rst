@@ -107,8 +107,11 @@ Block bench results
 -------------------
 
 Each bench was run once at each corner after the frame, preamp and boot
-changes (``build/records/blocks``). boot_track, dacdrv_settle and settle are
-listed with the whole converter below.
+changes (``build/records/blocks``). trimsw_track, core_ramp and dacdrv_settle
+were run again at commit 5b5c2f0, after the driver, trim switch and reset
+changes, boot_track after its inverter change (the same cells), and settle
+comes from the full signoff run at 5b5c2f0. All are schematic figures except
+cdac_check and settle, which use the extracted DAC.
 
 .. list-table::
    :header-rows: 1
@@ -186,6 +189,36 @@ listed with the whole converter below.
      - 3.5
      - 1.1
      - 16
+   * - boot_track
+     - tau_max_ns, off_delay_ns, device_peak_v
+     - 9.30, 3.44, 1.859
+     - 15.58, 4.99, 1.916
+     - 6.70, 2.59, 1.938
+     - 20, 2 or more, 1.95
+   * - dacdrv_settle
+     - settle_error_mv, exchange_mv (0.25 at 140.6 ns)
+     - 0.041, 0.077
+     - 0.049, 0.093
+     - 0.034, 0.065
+     - 0.25
+   * - dacdrv_settle
+     - plate_min_v, trimmed_plate_min_v
+     - -0.027, -0.025
+     - -0.035, -0.027
+     - -0.041, -0.024
+     - -0.3, -0.06
+   * - dacdrv_settle
+     - driver_peak_v, top_max_v
+     - 1.852, 1.884
+     - 1.803, 1.828
+     - 1.932, 1.908
+     - 1.95
+   * - settle
+     - settle_residue_lsb, b9 to b8 at 55 % duty
+     - 0.045
+     - 0.056
+     - 0.035
+     - 0.1
 
 At ff_hot the count check of cdac_check finds t5_6 more than half a trim unit
 away from 64 trim units of the array's mean, because the routing of the trim
@@ -198,8 +231,7 @@ Whole converter
 The converter bench runs reset, calibration and four DC conversions at code
 centres on transistors, on the extracted DAC, with the controller's RTL in
 d_cosim and kit buffers between it and the core. Figures from the full
-``signoff run signoff/cupcal.toml`` at commit 9c1f525 (plate drivers, boot and
-band-limited preamp as now).
+``signoff run signoff/cupcal.toml`` at commit 5b5c2f0.
 
 .. list-table::
    :header-rows: 1
@@ -213,56 +245,70 @@ band-limited preamp as now).
      - 51, 358, 665, 972
      - 51, 358, 665, 972
      - 51, 358, 665, 972
+   * - trim words C9 to C5
+     - 58, 59, 60, 60, 60
+     - 53, 54, 55, 55, 55
+     - 58, 62, 64, 65, 66
    * - idd_analog_ua
-     - 33.60
-     - 28.49
-     - 40.94
+     - 33.54
+     - 28.57
+     - 41.21
    * - device_peak_v (limit 1.95)
-     - 2.491, xdrv9.xm18
-     - 2.362, xdrv9.xm18
-     - 2.613, xdrv9.xm18
+     - 1.890, xpre.xmreset_dummy (gs)
+     - 1.837, xboot.xm20 (ds)
+     - 1.948, xboot.xm11 (ds)
    * - plate_min_v (limit -0.3)
-     - -0.156
-     - -0.134
-     - -0.280
+     - -0.054
+     - -0.090
+     - -0.046
    * - trimmed_plate_min_v (limit -0.06)
-     - -0.091
-     - -0.043
-     - -0.301
+     - -0.020
+     - -0.027
+     - -0.021
    * - cpu_s
-     - 1591
-     - 1599
-     - 1563
+     - 1251
+     - 1256
+     - 1246
 
 idd_analog_ua is the analog core alone, from vdd, averaged over the four
 conversions. The kit buffers run from a supply of their own and the
 controller's current is not simulated yet. The CPU times were taken with the
-machine fully loaded. A quiet run at tt took 738 s.
+full run and three recorded runs sharing the 8 cores; three converter runs
+alone on the machine took 886 to 912 s (commit efa257e), and a quiet run at tt
+738 s before this change set.
 
-The waveforms of these runs were read with every plate, the top plate and
-every node of boot, the drivers, the trim switches and the reset switch saved.
-What they show:
+Device voltages and plates are taken from two clock cycles after the start,
+when the controller's reset has driven every plate and the top plate to vref.
+The waveforms of these runs and of the same runs at commit efa257e were read
+with every plate, the top plate and every node of boot, the drivers, the trim
+switches and the reset switch saved. What they show:
 
-- From the first calibration comparison on, the trimmed plates stay at
-  -0.050 V or above and the other plates at -0.173 V or above at every corner.
-  The lower figures in the table come from the bench's start, where the plates
-  float while the controller's reset reaches its outputs at the first falling
-  clock edge and the reset switch then snaps the top plate to vref.
-- The plate drivers' delay chain (1.5 um long NAND and inverter stages) puts
-  2.36 to 2.61 V across its own devices, through the same overshoot that boot's
-  old chain had. The trim switch PMOS (xm4) reaches 2.2 to 2.3 V from its gate
-  to a kicked t node, and the reset switch's dummy 1.95 to 2.01 V.
-- The top plate rises above vdd, by up to 0.19 V at tt and 0.12 V at ff_hot,
-  during the C9 calibration and the MSB trial of a low input, because the
-  rising plates now lead. It stays at 0.24 V or above.
-- The sampling switches see at most 1.76 V (ff_hot) and every boot device at
-  most 1.94 V, with the plates precharged to vref before tracking.
+- No plate floats at any time. The lowest plates come from the fast edges of
+  conversion trials and calibration exchanges, -0.09 V untrimmed and
+  -0.027 V trimmed at ss_cold.
+- When tracking starts, the plates fall from vref to vin in about 1.5 ns and
+  the top plate dips to 0.36 V at tt for about 2 ns while the reset switch
+  holds it; it is back at vref well before az falls. This dip kicked the
+  disabled 64-unit trim elements to -0.21 V until their park device was
+  scaled (design failures below).
+- The top plate stays within 0.23 to 1.78 V in conversion at ss_cold and 0.54
+  to 1.81 V at ff_hot. In calibration it reaches 1.82 V at ss_cold, 0.11 V
+  above vdd, for a few nanoseconds at the exchanges where the rising plates
+  lead, and 1.93 V at ff_hot, 0.04 V above vdd. The reset switch's drain
+  junction is then forward-biased by at most 0.11 V.
+- The boosted gate reaches 2.85 V at ff_hot and 2.71 V at ss_cold, with the
+  boost capacitor's bottom plate held between -0.02 and 1.15 V.
+- The devices nearest the row are fast inverter outputs that overshoot vdd by
+  40 to 58 mV at ff_hot (boot's track and late_fast inverters, the drivers'
+  enable inverters, the small trim elements' park devices), 1.93 to 1.948 V.
 - Every plate settles to its input by the sampling instant at every corner,
   and the top plate stays within 1.19 to 1.21 V when the input steps by full
   scale as track falls (frame bench).
 
 Frame and settling
 ------------------
+
+Figures from the full signoff run at commit 5b5c2f0 (extracted DAC).
 
 .. list-table::
    :header-rows: 1
@@ -277,9 +323,9 @@ Frame and settling
      - 0
      - 0
    * - settle_residue_lsb (settle), b9 to b8 at 55 % duty
-     - 0.038
-     - 0.051
-     - 0.030
+     - 0.045
+     - 0.056
+     - 0.035
 
 Calibration on the drawn DAC
 ----------------------------
@@ -288,7 +334,8 @@ The trim bench measures every net's coupling to the top plate on the extracted
 DAC, the comparator's residual error in each pass by a staircase through the
 five-cycle sequence with cal high, and its noise from .noise (an estimate),
 then runs the controller's own search in Icarus on those numbers with seeded
-noise. Figures from the full run, 30 mismatch samples a corner.
+noise. Figures from the full signoff run at commit 5b5c2f0, 30 mismatch
+samples a corner.
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +362,7 @@ noise. Figures from the full run, 30 mismatch samples a corner.
      - 5.90
      - 3
    * - step_lsb, worst
-     - 0.143
+     - 0.142
      - 0.153
      - 0.133
      - 0.25
@@ -395,14 +442,44 @@ Recorded runs
        1.97 V at ff, 85 C, 1.89 V with res and cap high, in the frame where the
        bench still releases the plates at 0 V. cdac_check's count check found
        t5_6 off at the low-capacitance crossings, as at ff_hot. Every other
-       figure stayed within its budget. dacdrv_settle and settle were not run
-       at the crossings.
-   * - ``make converter-duty``, ``make converter-saturation``
-     - The first runs were started at low priority beside the full signoff run
-       and timed out after signoff's 45 minutes of wall time with no figure.
-       converter-duty was started again on its own.
-   * - ``make converter-mismatch``, ``make power-up``, ``make power-up-early``
-     - Not run yet.
+       figure stayed within its budget.
+   * - dacdrv_settle, settle and boot_track at the four crossings (commit
+       5b5c2f0, ``signoff sim benches/records.toml BENCH --corner CROSSING``)
+     - dacdrv_settle: exchange_mv 0.065 to 0.099, plate_min_v -0.050 V or
+       above, trimmed_plate_min_v -0.028 V or above, driver_peak_v 1.932 V at
+       most. settle_residue_lsb 0.037, 0.040, 0.076 and 0.099 (ss, 85 C,
+       1.71 V: at its 0.1 LSB row with no margin). boot_track: tau_max_ns
+       11.6 at most, off_delay_ns 2.7 or more, device_peak_v 1.936 at most.
+   * - converter at ff, 85 C, 1.71 V, res and cap low, nominal and three
+       mismatch samples (commit 5b5c2f0, ``signoff sim benches/records.toml
+       converter --corner ff_hot_low``)
+     - codes 51, 358, 665 and 972 in all four runs, so the preamp gain of 9.37
+       there costs no code. device_peak_v 1.981 to 1.988 V on the reset
+       switch's dummy (gate to source): the top plate rises about 0.27 V above
+       the 1.71 V supply where rising plates lead. Listed in signoff/pending.
+       1154 to 1181 CPU s.
+   * - ``make converter-mismatch`` (commit efa257e)
+     - tt, nominal and mismatch samples 1 to 3, inputs 0.5, 100.5 and
+       1023.5 LSB: codes 0, 100 and 1023 in all four runs. Trim words C9 to
+       C5: 58, 59, 60, 60, 60 (nominal), 57, 59, 59, 60, 60, then 59, 60,
+       60, 60, 60, then 58, 59, 60, 60, 60. 1308 to 1335 CPU s each.
+   * - ``make converter-saturation`` (commit 5b5c2f0)
+     - ss_cold, inputs 256.5 and 767.5 LSB, where the MSB trial saturates the
+       preamp: codes 256 and 767. device_peak_v 1.823, trimmed plates
+       -0.027 V. 1120 CPU s.
+   * - ``make converter-duty`` (commit 5b5c2f0)
+     - ss_cold at 55 % clock duty: codes 51, 358, 665 and 972, trim words 53,
+       54, 55, 55, 55 as at 50 % duty. device_peak_v 1.837. 1249 CPU s.
+   * - ``make power-up`` (commit 5b5c2f0)
+     - tt, vdd ramping over 20 us, vref following through its 2 ohm source,
+       rst_n released at 1.71 V: trim words 58, 59, 60, 60, 60, equal to the
+       DC run's, and codes 51, 358, 665 and 972. 1265 CPU s.
+   * - ``make power-up-early`` (commit efa257e)
+     - rst_n released at 1.5 V, outside the datasheet's conditions and kept
+       as a known miss: at tt it did not miss. Trim words 58, 59, 60, 60, 60
+       and codes 51, 358, 665 and 972, because the release at 16.7 us is
+       followed by 16 hold cycles (5 us), by whose end vdd is at 1.8 V. Other
+       corners were not run.
 
 Design failures
 ---------------
