@@ -29,8 +29,7 @@ CONTROLLER_FRAMES = 1
 SINE_HZ = 99.9e3
 SINE_AMPLITUDE = 0.499
 STRESS_FROM_NS = FIRST_EDGE_NS + 2 * PERIOD_NS
-STRESSED = {"boot": None, "dacdrv": None, "trimsw": None,
-            "preamp": {"xmreset", "xmreset_dummy"}}
+STRESSED = {cell: None for cell in ("boot", "dacdrv", "trimsw", "preamp", "latch", "bias")}
 PLATES = [f"b{bit}" for bit in range(5)] + ["bd"]
 TRIMMED_PLATES = [f"b{bit}" for bit in range(5, 10)]
 
@@ -226,6 +225,8 @@ def report_stress(stressed, raw_path):
     print(f"plate_min_v = {plate:.3f}")
     print(f"trimmed_plate_min_v = {trimmed:.3f}")
     print(f"worst device {name} v{pair}, lowest plates {plate_net} and {trimmed_net}")
+    for cell, (cell_peak, cell_name, cell_pair) in devices.worst_by_cell(stressed, vectors).items():
+        print(f"worst in {cell}: {cell_peak:.3f} V, {cell_name} v{cell_pair}")
 
 
 def decision_strings(codes):

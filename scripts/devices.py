@@ -12,10 +12,11 @@ ON_VOLTS = 0.5
 
 
 class Device:
-    def __init__(self, name, polarity, drain, gate, source, bulk):
+    def __init__(self, name, polarity, drain, gate, source, bulk, cell=None):
         self.name = name
         self.polarity = polarity
         self.nodes = {"d": drain, "g": gate, "s": source, "b": bulk}
+        self.cell = cell
 
 
 def logical_lines(text):
@@ -113,7 +114,7 @@ def core_devices(netlist, core, core_nets, selection):
             if keep is not None and device not in keep:
                 continue
             named = [inner.get(net, f"xcore.{name}.{net}") for net in terminals]
-            devices.append(Device(f"xcore.{name}.{device}", polarity, *named))
+            devices.append(Device(f"xcore.{name}.{device}", polarity, *named, cell=cell))
     if not devices:
         raise ValueError("no devices selected")
     return devices
@@ -208,6 +209,14 @@ def worst_device(devices, vectors):
     if worst is None:
         raise ValueError("no devices")
     return worst
+
+
+def worst_by_cell(devices, vectors):
+    """(peak, device name, terminal pair) of the most stressed device of each cell."""
+    cells = {}
+    for device in devices:
+        cells.setdefault(device.cell, []).append(device)
+    return {cell: worst_device(members, vectors) for cell, members in sorted(cells.items())}
 
 
 def lowest(vectors, nets):

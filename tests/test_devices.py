@@ -104,6 +104,25 @@ def test_worst_device_in_both_orders():
         devices.worst_device([], vectors)
 
 
+def test_worst_by_cell_keeps_each_cells_own_worst():
+    vectors = waves(g1=[1.0], g2=[1.9], g3=[1.4], d=[0.0], s=[0.0], b=[0.0])
+    low = devices.Device("low", "n", "d", "g1", "s", "b", cell="latch")
+    high = devices.Device("high", "n", "d", "g2", "s", "b", cell="boot")
+    middle = devices.Device("middle", "n", "d", "g3", "s", "b", cell="latch")
+    for order in ([low, high, middle], [middle, high, low]):
+        found = devices.worst_by_cell(order, vectors)
+        assert sorted(found) == ["boot", "latch"]
+        assert found["latch"][:2] == (pytest.approx(1.4), "middle")
+        assert found["boot"][:2] == (pytest.approx(1.9), "high")
+
+
+def test_core_devices_carry_their_cell():
+    found = devices.core_devices(CELLS, CORE, ["vin", "vout", "en", "vdd", "0"],
+                                 {"switch": None, "other": None})
+    assert {device.name: device.cell for device in found}["xcore.xspare.xm9"] == "other"
+    assert {device.cell for device in found} == {"switch", "other"}
+
+
 def test_lowest_in_both_orders():
     vectors = waves(a=[0.2, -0.1], b=[-0.4, 0.3])
     assert devices.lowest(vectors, ["a", "b"]) == (pytest.approx(-0.4), "b")
