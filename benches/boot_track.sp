@@ -95,7 +95,7 @@ Xbias ibias vdd vss bias
 .save v(vin_source) v(vin) v(trk) v(vdd) v(vss) v(vdd_boot) i(vboot)
 .save v(xboot.fast1) v(xboot.fast2) v(xboot.delay1) v(xboot.delay2) v(xboot.delay3) v(xboot.delay4)
 .save v(xboot.hold) v(xboot.track) v(xboot.late_fast) v(xboot.late_slow) v(xboot.hold_late)
-.save v(xboot.gate) v(xboot.boost_top) v(xboot.boost_bottom) v(xboot.pass_gate) v(xboot.off_stack)
+.save v(xboot.trk_slow) v(xboot.gate) v(xboot.boost_top) v(xboot.boost_bottom) v(xboot.pass_gate) v(xboot.off_stack)
 
 .control
 tran 0.1n 15500n 0 1n
@@ -153,8 +153,8 @@ let device_peak_v = 0
 set worst = none
 let field = 0
 foreach word
-+ m1 -1 xboot.fast1 trk vdd_boot vdd_boot
-+ m2 1 xboot.fast1 trk vss vss
++ m1 -1 xboot.fast1 xboot.trk_slow vdd_boot vdd_boot
++ m2 1 xboot.fast1 xboot.trk_slow vss vss
 + m3 -1 xboot.fast2 xboot.delay1 vdd_boot vdd_boot
 + m4 1 xboot.fast2 xboot.delay1 vss vss
 + m5 -1 xboot.delay3 xboot.delay2 vdd_boot vdd_boot

@@ -98,9 +98,9 @@ Xbias ibias vdd vss bias
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13
 .save v(b9) v(b8) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(bd) v(top) i(vbank) i(vref)
 .save v(d9) v(d8) v(lower) v(en) v(vref) v(vdd_bank) v(vss)
-.save v(xdrv_b9.enb) v(xdrv_b9.gp) v(xdrv_b9.stack_p) v(xdrv_b9.weak_stack) v(xdrv_b9.gn) v(xdrv_b9.gw) v(xdrv_b9.gs)
-.save v(xdrv_b8.enb) v(xdrv_b8.gp) v(xdrv_b8.stack_p) v(xdrv_b8.weak_stack) v(xdrv_b8.gn) v(xdrv_b8.gw) v(xdrv_b8.gs)
-.save v(xdrv_b5.enb) v(xdrv_b5.gp) v(xdrv_b5.stack_p) v(xdrv_b5.weak_stack) v(xdrv_b5.gn) v(xdrv_b5.gw) v(xdrv_b5.gs)
+.save v(xdrv_b9.en_slow) v(xdrv_b9.d_slow) v(xdrv_b9.enb) v(xdrv_b9.gp) v(xdrv_b9.stack_p) v(xdrv_b9.weak_stack) v(xdrv_b9.gn) v(xdrv_b9.gw) v(xdrv_b9.gs)
+.save v(xdrv_b8.en_slow) v(xdrv_b8.d_slow) v(xdrv_b8.enb) v(xdrv_b8.gp) v(xdrv_b8.stack_p) v(xdrv_b8.weak_stack) v(xdrv_b8.gn) v(xdrv_b8.gw) v(xdrv_b8.gs)
+.save v(xdrv_b5.en_slow) v(xdrv_b5.d_slow) v(xdrv_b5.enb) v(xdrv_b5.gp) v(xdrv_b5.stack_p) v(xdrv_b5.weak_stack) v(xdrv_b5.gn) v(xdrv_b5.gw) v(xdrv_b5.gs)
 
 .control
 tran 0.1n 9000n 0 0.5n
@@ -169,59 +169,59 @@ let driver_peak_v = 0
 set worst = none
 let field = 0
 foreach word
-+ xdrv_b9.m1 -1 xdrv_b9.enb en vdd_bank vdd_bank
-+ xdrv_b9.m2 1 xdrv_b9.enb en vss vss
-+ xdrv_b9.m3 -1 xdrv_b9.gp d9 vdd_bank vdd_bank
-+ xdrv_b9.m4 -1 xdrv_b9.gp en vdd_bank vdd_bank
-+ xdrv_b9.m5 1 xdrv_b9.gp d9 xdrv_b9.stack_p vss
-+ xdrv_b9.m6 1 xdrv_b9.stack_p en vss vss
-+ xdrv_b9.m7 -1 xdrv_b9.weak_stack d9 vdd_bank vdd_bank
++ xdrv_b9.m1 -1 xdrv_b9.enb xdrv_b9.en_slow vdd_bank vdd_bank
++ xdrv_b9.m2 1 xdrv_b9.enb xdrv_b9.en_slow vss vss
++ xdrv_b9.m3 -1 xdrv_b9.gp xdrv_b9.d_slow vdd_bank vdd_bank
++ xdrv_b9.m4 -1 xdrv_b9.gp xdrv_b9.en_slow vdd_bank vdd_bank
++ xdrv_b9.m5 1 xdrv_b9.gp xdrv_b9.d_slow xdrv_b9.stack_p vss
++ xdrv_b9.m6 1 xdrv_b9.stack_p xdrv_b9.en_slow vss vss
++ xdrv_b9.m7 -1 xdrv_b9.weak_stack xdrv_b9.d_slow vdd_bank vdd_bank
 + xdrv_b9.m8 -1 xdrv_b9.gn xdrv_b9.enb xdrv_b9.weak_stack vdd_bank
-+ xdrv_b9.m9 1 xdrv_b9.gn d9 vss vss
++ xdrv_b9.m9 1 xdrv_b9.gn xdrv_b9.d_slow vss vss
 + xdrv_b9.m10 1 xdrv_b9.gn xdrv_b9.enb vss vss
 + xdrv_b9.m13 -1 xdrv_b9.gw vss xdrv_b9.gn vdd_bank
-+ xdrv_b9.m14 1 xdrv_b9.gw d9 vss vss
++ xdrv_b9.m14 1 xdrv_b9.gw xdrv_b9.d_slow vss vss
 + xdrv_b9.m16 1 xdrv_b9.gw xdrv_b9.enb vss vss
 + xdrv_b9.m15 -1 xdrv_b9.gs vss xdrv_b9.gn vdd_bank
-+ xdrv_b9.m17 1 xdrv_b9.gs d9 vss vss
++ xdrv_b9.m17 1 xdrv_b9.gs xdrv_b9.d_slow vss vss
 + xdrv_b9.m18 1 xdrv_b9.gs xdrv_b9.enb vss vss
 + xdrv_b9.m11 -1 b9 xdrv_b9.gp vref vdd_bank
 + xdrv_b9.m12 1 b9 xdrv_b9.gw vss vss
 + xdrv_b9.m19 1 b9 xdrv_b9.gs vss vss
-+ xdrv_b8.m1 -1 xdrv_b8.enb en vdd_bank vdd_bank
-+ xdrv_b8.m2 1 xdrv_b8.enb en vss vss
-+ xdrv_b8.m3 -1 xdrv_b8.gp d8 vdd_bank vdd_bank
-+ xdrv_b8.m4 -1 xdrv_b8.gp en vdd_bank vdd_bank
-+ xdrv_b8.m5 1 xdrv_b8.gp d8 xdrv_b8.stack_p vss
-+ xdrv_b8.m6 1 xdrv_b8.stack_p en vss vss
-+ xdrv_b8.m7 -1 xdrv_b8.weak_stack d8 vdd_bank vdd_bank
++ xdrv_b8.m1 -1 xdrv_b8.enb xdrv_b8.en_slow vdd_bank vdd_bank
++ xdrv_b8.m2 1 xdrv_b8.enb xdrv_b8.en_slow vss vss
++ xdrv_b8.m3 -1 xdrv_b8.gp xdrv_b8.d_slow vdd_bank vdd_bank
++ xdrv_b8.m4 -1 xdrv_b8.gp xdrv_b8.en_slow vdd_bank vdd_bank
++ xdrv_b8.m5 1 xdrv_b8.gp xdrv_b8.d_slow xdrv_b8.stack_p vss
++ xdrv_b8.m6 1 xdrv_b8.stack_p xdrv_b8.en_slow vss vss
++ xdrv_b8.m7 -1 xdrv_b8.weak_stack xdrv_b8.d_slow vdd_bank vdd_bank
 + xdrv_b8.m8 -1 xdrv_b8.gn xdrv_b8.enb xdrv_b8.weak_stack vdd_bank
-+ xdrv_b8.m9 1 xdrv_b8.gn d8 vss vss
++ xdrv_b8.m9 1 xdrv_b8.gn xdrv_b8.d_slow vss vss
 + xdrv_b8.m10 1 xdrv_b8.gn xdrv_b8.enb vss vss
 + xdrv_b8.m13 -1 xdrv_b8.gw vss xdrv_b8.gn vdd_bank
-+ xdrv_b8.m14 1 xdrv_b8.gw d8 vss vss
++ xdrv_b8.m14 1 xdrv_b8.gw xdrv_b8.d_slow vss vss
 + xdrv_b8.m16 1 xdrv_b8.gw xdrv_b8.enb vss vss
 + xdrv_b8.m15 -1 xdrv_b8.gs vss xdrv_b8.gn vdd_bank
-+ xdrv_b8.m17 1 xdrv_b8.gs d8 vss vss
++ xdrv_b8.m17 1 xdrv_b8.gs xdrv_b8.d_slow vss vss
 + xdrv_b8.m18 1 xdrv_b8.gs xdrv_b8.enb vss vss
 + xdrv_b8.m11 -1 b8 xdrv_b8.gp vref vdd_bank
 + xdrv_b8.m12 1 b8 xdrv_b8.gw vss vss
 + xdrv_b8.m19 1 b8 xdrv_b8.gs vss vss
-+ xdrv_b5.m1 -1 xdrv_b5.enb en vdd_bank vdd_bank
-+ xdrv_b5.m2 1 xdrv_b5.enb en vss vss
-+ xdrv_b5.m3 -1 xdrv_b5.gp lower vdd_bank vdd_bank
-+ xdrv_b5.m4 -1 xdrv_b5.gp en vdd_bank vdd_bank
-+ xdrv_b5.m5 1 xdrv_b5.gp lower xdrv_b5.stack_p vss
-+ xdrv_b5.m6 1 xdrv_b5.stack_p en vss vss
-+ xdrv_b5.m7 -1 xdrv_b5.weak_stack lower vdd_bank vdd_bank
++ xdrv_b5.m1 -1 xdrv_b5.enb xdrv_b5.en_slow vdd_bank vdd_bank
++ xdrv_b5.m2 1 xdrv_b5.enb xdrv_b5.en_slow vss vss
++ xdrv_b5.m3 -1 xdrv_b5.gp xdrv_b5.d_slow vdd_bank vdd_bank
++ xdrv_b5.m4 -1 xdrv_b5.gp xdrv_b5.en_slow vdd_bank vdd_bank
++ xdrv_b5.m5 1 xdrv_b5.gp xdrv_b5.d_slow xdrv_b5.stack_p vss
++ xdrv_b5.m6 1 xdrv_b5.stack_p xdrv_b5.en_slow vss vss
++ xdrv_b5.m7 -1 xdrv_b5.weak_stack xdrv_b5.d_slow vdd_bank vdd_bank
 + xdrv_b5.m8 -1 xdrv_b5.gn xdrv_b5.enb xdrv_b5.weak_stack vdd_bank
-+ xdrv_b5.m9 1 xdrv_b5.gn lower vss vss
++ xdrv_b5.m9 1 xdrv_b5.gn xdrv_b5.d_slow vss vss
 + xdrv_b5.m10 1 xdrv_b5.gn xdrv_b5.enb vss vss
 + xdrv_b5.m13 -1 xdrv_b5.gw vss xdrv_b5.gn vdd_bank
-+ xdrv_b5.m14 1 xdrv_b5.gw lower vss vss
++ xdrv_b5.m14 1 xdrv_b5.gw xdrv_b5.d_slow vss vss
 + xdrv_b5.m16 1 xdrv_b5.gw xdrv_b5.enb vss vss
 + xdrv_b5.m15 -1 xdrv_b5.gs vss xdrv_b5.gn vdd_bank
-+ xdrv_b5.m17 1 xdrv_b5.gs lower vss vss
++ xdrv_b5.m17 1 xdrv_b5.gs xdrv_b5.d_slow vss vss
 + xdrv_b5.m18 1 xdrv_b5.gs xdrv_b5.enb vss vss
 + xdrv_b5.m11 -1 b5 xdrv_b5.gp vref vdd_bank
 + xdrv_b5.m12 1 b5 xdrv_b5.gw vss vss

@@ -24,13 +24,13 @@ T {the switches must open after the top plate's reset switch, which opens on the
 C {sky130_fd_pr/pfet_01v8.sym} 0 -340 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=p16 lab=vdd}
 C {devices/lab_pin.sym} 20 -310 0 0 {name=p17 lab=fast1}
-C {devices/lab_pin.sym} -20 -340 2 0 {name=p18 lab=trk}
+C {devices/lab_pin.sym} -20 -340 2 0 {name=p18 lab=trk_slow}
 C {devices/lab_pin.sym} 20 -340 0 0 {name=p19 lab=vdd}
 T {min} 40 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -220 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=p20 lab=fast1}
 C {devices/lab_pin.sym} 20 -190 0 0 {name=p21 lab=vss}
-C {devices/lab_pin.sym} -20 -220 2 0 {name=p22 lab=trk}
+C {devices/lab_pin.sym} -20 -220 2 0 {name=p22 lab=trk_slow}
 C {devices/lab_pin.sym} 20 -220 0 0 {name=p23 lab=vss}
 T {min} 40 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -340 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -302,3 +302,25 @@ C {devices/capa.sym} 450 780 0 0 {name=Cwire_vin value=20f m=1}
 C {devices/lab_pin.sym} 450 750 0 0 {name=p152 lab=vin}
 C {devices/lab_pin.sym} 450 810 0 0 {name=p153 lab=vss}
 T {boost_bottom carries the metal3 plate of C1 (3 %) and its wiring} 0 850 0 0 0.2 0.2 {}
+T {trk input filter} 4300 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4300 -300 0 0 {name=Rtrk_in L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4300 -330 0 1 {name=la17 sig_type=std_logic lab=trk}
+C {devices/lab_pin.sym} 4300 -270 0 1 {name=la18 sig_type=std_logic lab=trk_slow}
+C {devices/lab_pin.sym} 4280 -300 0 0 {name=la19 sig_type=std_logic lab=vss}
+T {about 5 kohm} 4340 -265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 -300 0 0 {name=Ctrk_in model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4500 -330 0 1 {name=la20 sig_type=std_logic lab=trk_slow}
+C {devices/lab_pin.sym} 4500 -270 0 1 {name=la21 sig_type=std_logic lab=vss}
+T {53 fF, a 0.3 ns edge into the first stage, which then neither overshoots nor passes on the kit buffer's overshoot} 4540 -265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 100 0 0 {name=Chold model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4300 70 0 1 {name=la22 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 4300 130 0 1 {name=la23 sig_type=std_logic lab=vss}
+T {53 fF, slows hold so that track, late_fast and off_stack do not overshoot} 4340 135 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 100 0 0 {name=Cdelay4 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4700 70 0 1 {name=la0 sig_type=std_logic lab=delay4}
+C {devices/lab_pin.sym} 4700 130 0 1 {name=la1 sig_type=std_logic lab=vss}
+T {20 fF, delay4 drives only M9 and M10 and overshot vdd by 20 mV} 4740 135 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 100 0 0 {name=Cpass model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4500 70 0 1 {name=la0 sig_type=std_logic lab=pass_gate}
+C {devices/lab_pin.sym} 4500 130 0 1 {name=la1 sig_type=std_logic lab=boost_top}
+T {20 fF to boost_top, so the rise of track through M17 no longer lifts pass_gate above vdd} 4540 135 0 0 0.2 0.2 {}
