@@ -15,6 +15,7 @@ module cupcal_model (
     input  logic        en,
     input  logic [9:0]  d,
     input  logic        dd,
+    input  logic        dh,
     input  logic [34:0] trim,
     input  logic        clk_cmp,
     output logic        cmp
@@ -29,6 +30,7 @@ module cupcal_model (
   real dummy_weight;
   real trim_unit;
   real trim_weight [0:ELEMENTS-1];
+  real half_weight;
   bit  element_weights;
 
   // comparator: offsets common, by pass and in conversion; noise by mode
@@ -72,6 +74,7 @@ module cupcal_model (
     weight[9] = 504.0;
     dummy_weight = 1.0;
     trim_unit = 0.125;
+    half_weight = trim_unit / 2;
     element_weights = 0;
     for (int element = 0; element < ELEMENTS; element++)
       trim_weight[element] = trim_unit * (1 << (element % 7));
@@ -133,6 +136,7 @@ module cupcal_model (
     else if (name == "noise_calibration") noise_calibration = value;
     else if (name == "noise_conversion") noise_conversion = value;
     else if (name == "residue") residue = value;
+    else if (name == "half_weight") half_weight = value;
     else if ($sscanf(name, "trim_weight_%d", index) == 1 && index >= 0 && index < ELEMENTS)
       trim_weight[index] = value;
     else if ($sscanf(name, "weight_%d", index) == 1 && index >= 0 && index < 10)
@@ -164,9 +168,11 @@ module cupcal_model (
     return trim_sum[capacitor];
   endfunction
 
-  // an enabled trim element follows its bit's plate, a disabled one stays at vss
+  // An enabled trim element follows its bit's plate, a disabled one stays at
+  // vss. The half-step element is driven at all times and never tracks.
   function automatic real plate_charge();
-    return dummy_weight * plate[DUMMY]
+    return (dh === 1'b1 ? half_weight : 0.0)
+           + dummy_weight * plate[DUMMY]
            + weight[0] * plate[0] + weight[1] * plate[1] + weight[2] * plate[2]
            + weight[3] * plate[3] + weight[4] * plate[4]
            + (weight[5] + trim_charge(0, trim[6:0])) * plate[5]

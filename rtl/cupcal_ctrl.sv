@@ -11,6 +11,7 @@ module cupcal_ctrl (
     output logic        en,
     output logic [9:0]  d,
     output logic        dd,
+    output logic        dh,
     output logic [34:0] trim,
     output logic        clk_cmp,
     output logic [9:0]  dout,
@@ -102,6 +103,7 @@ module cupcal_ctrl (
       trk_hold   <= 1'b0;
       d          <= PRECHARGE;
       dd         <= 1'b1;
+      dh         <= 1'b0;
       az         <= 1'b1;
       rst_hold   <= 1'b1;
       fire       <= 1'b0;
@@ -119,10 +121,13 @@ module cupcal_ctrl (
             en_hold <= 1'b1;
             d       <= plate_mask;
             dd      <= 1'b0;
+            dh      <= 1'b0;
           end
         end
 
-        // five cycles a comparison, so that the band-limited preamp settles
+        // Five cycles a comparison, so that the band-limited preamp settles.
+        // The half-step element moves with the lower group (dh with dd), so
+        // the search stops at the word nearest balance rather than below it., so that the band-limited preamp settles
         CALIBRATE: begin
           case (cycle)
             4'd0: rst_hold <= 1'b0;
@@ -132,6 +137,7 @@ module cupcal_ctrl (
             4'd2: begin
               d  <= pass ? plate_mask : plate_mask - 10'd1;
               dd <= !pass;
+              dh <= !pass;
             end
 
             // fire at the next rising edge
@@ -148,6 +154,7 @@ module cupcal_ctrl (
                 trial_bit        <= trial_bit - 3'd1;
                 d                <= pass ? plate_mask - 10'd1 : plate_mask;
                 dd               <= pass;
+                dh               <= pass;
               end else if (!pass) begin
                 first_word       <= decided_word;
                 words[capacitor] <= MID_WORD;
@@ -155,10 +162,12 @@ module cupcal_ctrl (
                 trial_bit        <= 3'd6;
                 d                <= plate_mask - 10'd1;
                 dd               <= 1'b1;
+                dh               <= 1'b1;
               end else begin
                 words[capacitor] <= mean_word;
                 pass             <= 1'b0;
                 trial_bit        <= 3'd6;
+                dh               <= 1'b0;
 
                 if (capacitor == TOP_CAPACITOR) begin
                   // ends as a frame ends, every plate on vref

@@ -19,7 +19,7 @@ PERIOD_NS = 312.5
 FIRST_EDGE_NS = 100.5
 RELEASE_NS = 1117.0
 CODES = (51, 358, 665, 972)
-CONTROLS = (["trk", "rst", "az", "cal", "en"] + [f"d{bit}" for bit in range(9, -1, -1)] + ["dd"]
+CONTROLS = (["trk", "rst", "az", "cal", "en"] + [f"d{bit}" for bit in range(9, -1, -1)] + ["dd", "dh"]
             + [f"trim{bit}" for bit in range(34, -1, -1)] + ["clk_cmp"])
 RTL = ["rtl/cupcal_ctrl.sv", "benches/cosim/ctrl_cosim.sv"]
 STALL_SECONDS = 120
@@ -29,7 +29,7 @@ CONTROLLER_FRAMES = 1
 SINE_HZ = 99.9e3
 SINE_AMPLITUDE = 0.499
 STRESS_FROM_NS = FIRST_EDGE_NS + 2 * PERIOD_NS
-STRESSED = {cell: None for cell in ("boot", "dacdrv", "trimsw", "preamp", "latch", "bias")}
+STRESSED = {cell: None for cell in ("boot", "dacdrv", "trimsw", "halfdrv", "preamp", "latch", "bias")}
 PLATES = [f"b{bit}" for bit in range(5)] + ["bd"]
 TRIMMED_PLATES = [f"b{bit}" for bit in range(5, 10)]
 

@@ -44,6 +44,9 @@ def parameters(couplings, offsets, noise, residue_lsb, vref):
         raise ValueError(f"settling residue {residue_lsb} is negative")
     values = {f"weight_{bit}": couplings[f"b{bit}"] / array.lsb for bit in range(10)}
     values["dummy_weight"] = couplings["bd"] / array.lsb
+    if not couplings.get(trim.HALF, 0.0) > 0:
+        raise ValueError(f"no positive coupling for the half-step element {trim.HALF}")
+    values["half_weight"] = couplings[trim.HALF] / array.lsb
     for index, net in enumerate(TRIM_NETS):
         values[f"trim_weight_{index}"] = couplings[net] / array.lsb
     values["error_first"] = offsets["first"] / lsb_volts

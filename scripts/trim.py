@@ -22,7 +22,9 @@ MODEL_SOURCES = ["benches/cosim/model_tb.sv", "model/cupcal_model.sv", "rtl/cupc
 PREAMP_FIGURES = ("gain", "output_noise", "stored_noise")
 
 BITS = [f"b{bit}" for bit in range(9, -1, -1)] + ["bd"]
+HALF = "bh"
 TRIMS = [f"t{bit}_{element}" for bit in range(9, 4, -1) for element in range(6, -1, -1)]
+COUPLED = BITS + [HALF] + TRIMS
 LOWER = ["b4", "b3", "b2", "b1", "b0", "bd"]
 UPPER_OF_C5 = ["b5", "t5_6"]
 
@@ -109,7 +111,10 @@ def deck(settings, runs, mode="calibration"):
         "cref vref 0 100n",
         "",
         "* array and comparator",
-        "xdac top " + " ".join(BITS + TRIMS) + " 0 cdac",
+        "xdac top " + " ".join(BITS + [HALF, "bm"] + TRIMS) + " 0 cdac",
+        # bm floats for the coupling of the half-step element, as it does
+        # while bh is high, and sits at vss in the transient, as in conversion
+        "rbm bm 0 1e12",
         "xbias ibias vdd 0 bias",
         "xpre top vref rst az cal outp outn ibias vdd 0 preamp",
         "xlatch outn outp clk_cmp cmp vdd 0 latch",
@@ -121,7 +126,7 @@ def deck(settings, runs, mode="calibration"):
         lines.append(f"vsource_{name} source_{name} 0 {pwl(edges(changes))}")
         lines.append(f"xbuf_{name} source_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
     lines += ["", "* plates driven by the bench"]
-    for net in BITS + TRIMS:
+    for net in COUPLED:
         if net in UPPER_OF_C5:
             wave = pwl(edges(plates["c5"]))
         elif net in LOWER:
@@ -133,7 +138,7 @@ def deck(settings, runs, mode="calibration"):
         "",
         ".control",
         "set num_threads=1",
-        "foreach net " + " ".join(BITS + TRIMS),
+        "foreach net " + " ".join(COUPLED),
         "  alter vplate_$net acmag=1",
         "  ac lin 1 1g 1g",
         "  let ratio = real(v(top))",
@@ -224,8 +229,8 @@ def parse(text, expected_reads):
             decisions[int(fields[1])] = float(fields[2])
         elif len(fields) == 2 and fields[0] in measured:
             measured[fields[0]] = float(fields[1])
-    if len(couplings) != len(BITS + TRIMS):
-        raise spice.SimulationError(f"{len(couplings)} couplings measured of {len(BITS + TRIMS)}")
+    if len(couplings) != len(COUPLED):
+        raise spice.SimulationError(f"{len(couplings)} couplings measured of {len(COUPLED)}")
     if sorted(decisions) != list(range(expected_reads)):
         raise spice.SimulationError(f"{len(decisions)} decisions read of {expected_reads}")
     missing = [name for name, value in measured.items() if value is None]
@@ -296,6 +301,7 @@ def main():
     print(f"msb_error_raw_lsb = {measure.msb_error_lsb(array, mid):.4f}")
     print(f"range_lsb = {measure.range_lsb(array, words):.4f}")
     print(f"step_lsb = {measure.step_lsb(array):.4f}")
+    print(f"half_step_lsb = {couplings[HALF] / array.lsb:.4f}")
     for bit in range(9, 4, -1):
         print(f"trim_c{bit} = {words[bit]}")
     print(f"offset_1_lsb = {extracted['offsets']['first'] / lsb_volts:.4f}")

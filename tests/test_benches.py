@@ -90,7 +90,7 @@ def test_noise_deck_ties_az_and_cal_to_rails():
 
 
 def echoed_figures(runs):
-    lines = [f"coupling {net} 0.001" for net in trim.BITS + trim.TRIMS]
+    lines = [f"coupling {net} 0.001" for net in trim.COUPLED]
     lines += [f"decision {index} 1.8" for index in range(runs)]
     for mode in trim.CAL_NODE:
         lines += [f"{mode}_gain 10.5", f"{mode}_output_noise 6e-4", f"{mode}_stored_noise 3e-4"]
@@ -106,6 +106,8 @@ def test_parse_reads_both_noise_modes():
 
 def test_parse_rejects_a_missing_or_garbled_figure():
     lines = echoed_figures(3)
+    with pytest.raises(spice.SimulationError):
+        trim.parse("\n".join(line for line in lines if line != "coupling bh 0.001"), 3)
     with pytest.raises(spice.SimulationError):
         trim.parse("\n".join(line for line in lines if not line.startswith("conversion_output")), 3)
     with pytest.raises(ValueError):

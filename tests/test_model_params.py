@@ -14,6 +14,7 @@ def couplings():
     """An ideal array at 0.9 of the top plate: one LSB is RATIO, a trim unit an eighth of it."""
     values = {f"b{bit}": units * RATIO for bit, units in UNITS.items()}
     values["bd"] = RATIO
+    values["bh"] = RATIO / 16
     for bit in range(5, 10):
         for element in range(7):
             values[f"t{bit}_{element}"] = RATIO / 8 * 2 ** element
@@ -30,6 +31,7 @@ def test_ideal_array_gives_unit_weights_and_lsb_errors():
     assert values["weight_9"] == pytest.approx(504.0)
     assert values["weight_0"] == pytest.approx(1.0)
     assert values["dummy_weight"] == pytest.approx(1.0)
+    assert values["half_weight"] == pytest.approx(0.0625)
     # trim_weight_n is element n % 7 of C5 + n // 7, as trim[n] in the controller
     assert values["trim_weight_0"] == pytest.approx(0.125)
     assert values["trim_weight_6"] == pytest.approx(8.0)
@@ -56,11 +58,15 @@ def test_missing_coupling_or_negative_residue_fails():
         model_params.parameters(values, OFFSETS, NOISE, 0.0, 1.2)
     with pytest.raises(ValueError):
         model_params.parameters(couplings(), OFFSETS, NOISE, -0.01, 1.2)
+    values = couplings()
+    del values["bh"]
+    with pytest.raises(ValueError):
+        model_params.parameters(values, OFFSETS, NOISE, 0.0, 1.2)
 
 
 def test_written_file_holds_one_name_and_value_a_line(tmp_path):
     path = tmp_path / "params.txt"
     model_params.write(model_params.parameters(couplings(), OFFSETS, NOISE, 0.0, 1.2), path)
     lines = path.read_text().splitlines()
-    assert len(lines) == 10 + 1 + 35 + 6
+    assert len(lines) == 10 + 1 + 1 + 35 + 6
     assert all(len(line.split()) == 2 for line in lines)

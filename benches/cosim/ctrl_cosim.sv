@@ -14,6 +14,7 @@ module ctrl_cosim (
     output logic        en,
     output logic [9:0]  d,
     output logic        dd,
+    output logic        dh,
     output logic [6:0]  trim9,
     output logic [6:0]  trim8,
     output logic [6:0]  trim7,

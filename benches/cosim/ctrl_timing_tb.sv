@@ -12,7 +12,7 @@ module ctrl_timing_tb;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic cmp = 1'b0;
-  logic trk, rst, az, cal, en, dd, clk_cmp;
+  logic trk, rst, az, cal, en, dd, dh, clk_cmp;
   logic [9:0] d;
   logic [6:0] trim9, trim8, trim7, trim6, trim5;
 

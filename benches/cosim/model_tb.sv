@@ -11,14 +11,14 @@ module model_tb;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic cmp;
-  logic trk, rst, az, cal, en, dd, clk_cmp, valid, cal_done, track;
+  logic trk, rst, az, cal, en, dd, dh, clk_cmp, valid, cal_done, track;
   logic [9:0] d, dout;
   logic [34:0] trim;
 
   cupcal_ctrl controller (.*);
 
   cupcal_model model (
-      .trk, .rst, .az, .cal, .en, .d, .dd, .trim, .clk_cmp, .cmp
+      .trk, .rst, .az, .cal, .en, .d, .dd, .dh, .trim, .clk_cmp, .cmp
   );
 
   string mode, params, after, inputs_path, codes_path;

@@ -25,17 +25,17 @@ module cupcal_ctrl_tb;
   logic        rst_n;
   logic        clock_on;
   logic        cmp;
-  logic        trk, rst, az, cal, en, dd, clk_cmp, valid, cal_done, track;
+  logic        trk, rst, az, cal, en, dd, dh, clk_cmp, valid, cal_done, track;
   logic [9:0]  d, dout;
   logic [34:0] trim;
 
   cupcal_ctrl dut (
-      .clk, .rst_n, .cmp, .trk, .rst, .az, .cal, .en, .d, .dd, .trim,
+      .clk, .rst_n, .cmp, .trk, .rst, .az, .cal, .en, .d, .dd, .dh, .trim,
       .clk_cmp, .dout, .valid, .cal_done, .track
   );
 
   cupcal_model model (
-      .trk, .rst, .az, .cal, .en, .d, .dd, .trim, .clk_cmp, .cmp
+      .trk, .rst, .az, .cal, .en, .d, .dd, .dh, .trim, .clk_cmp, .cmp
   );
 
   always #HALF_PERIOD if (clock_on) clk = !clk;
@@ -64,12 +64,12 @@ module cupcal_ctrl_tb;
     return int'($floor(scaled));
   endfunction
 
-  function automatic bit within_one_step(logic [6:0] word, real balance);
+  function automatic bit within_steps(logic [6:0] word, real balance, real steps);
     real deviation;
     if ($isunknown(word))
       return 1'b0;
     deviation = word - balance;
-    return deviation <= 1.0 + 1e-9 && deviation >= -1.0 - 1e-9;
+    return deviation <= steps + 1e-9 && deviation >= -steps - 1e-9;
   endfunction
 
   function automatic real magnitude(real value);
@@ -100,7 +100,7 @@ module cupcal_ctrl_tb;
   // expected outputs just after an edge of cycle g, counted from release.
   // e_stored marks the trim bits that must hold stored words and e_free the
   // bits of the word under search. Other trim bits must be at mid-scale.
-  logic        e_trk, e_track, e_rst, e_az, e_en, e_clk_cmp, e_valid, e_cal_done, e_dd;
+  logic        e_trk, e_track, e_rst, e_az, e_en, e_clk_cmp, e_valid, e_cal_done, e_dd, e_dh;
   logic [9:0]  e_d;
   logic [34:0] e_stored, e_free;
   bit          e_check_d, e_dout_load;
@@ -119,6 +119,7 @@ module cupcal_ctrl_tb;
     e_cal_done = 0;
     e_d = 10'd0;
     e_dd = 0;
+    e_dh = 0;
     e_check_d = 1;
     e_dout_load = 0;
     e_stored = 35'd0;
@@ -146,17 +147,20 @@ module cupcal_ctrl_tb;
         {e_d, e_dd} = configuration(c, pass);
       e_stored = (35'd1 << (7 * c)) - 35'd1;
       e_free = 35'h7f << (7 * c);
+      e_dh = e_dd;
 
       if (p == 4 && !rising) begin
         next = q + 1;
         if (next == COMPARISONS) begin
           e_d = PRECHARGE;
           e_dd = 1;
+          e_dh = 0;
           e_cal_done = 1;
           e_stored = {35{1'b1}};
           e_free = 35'd0;
         end else begin
           {e_d, e_dd} = configuration(next / 14, !((next / 7) % 2));
+          e_dh = e_dd;
           e_stored = (35'd1 << (7 * (next / 14))) - 35'd1;
 
           // every pass starts from the mid-scale trial
@@ -207,6 +211,7 @@ module cupcal_ctrl_tb;
   logic [63:0] table_expected [0:2*TABLE_CYCLES-1];
   logic [63:0] table_mask [0:2*TABLE_CYCLES-1];
   logic [34:0] table_stored [0:2*TABLE_CYCLES-1];
+  logic        table_dh [0:2*TABLE_CYCLES-1];
 
   task automatic build_table();
     for (int g = 0; g < TABLE_CYCLES; g++) begin
@@ -217,6 +222,7 @@ module cupcal_ctrl_tb;
         table_mask[2*g + edge_index] = {4'hf, e_check_d ? 10'h3ff : 10'h000, 1'b1, ~e_free, 1'b1,
                                         e_dout_load ? 10'h000 : 10'h3ff, 3'b111};
         table_stored[2*g + edge_index] = e_stored;
+        table_dh[2*g + edge_index] = e_dh;
       end
     end
   endtask
@@ -265,15 +271,19 @@ module cupcal_ctrl_tb;
     end
   endtask
 
-  // cal stays outside the 64-bit output word
-  task automatic check_cal(string where, logic expected);
-    if (cal !== expected) begin
+  // cal and dh stay outside the 64-bit output word
+  task automatic check_level(string where, string name, logic actual, logic expected);
+    if (actual !== expected) begin
       schedule_errors++;
       if (reported_errors < 8) begin
         reported_errors++;
-        $display("  mismatch at %s (%0t): cal=%b", where, $time, cal);
+        $display("  mismatch at %s (%0t): %s=%b", where, $time, name, actual);
       end
     end
+  endtask
+
+  task automatic check_cal(string where, logic expected);
+    check_level(where, "cal", cal, expected);
   endtask
 
   task automatic count_sample();
@@ -282,11 +292,14 @@ module cupcal_ctrl_tb;
       unknown_bits += count_unknown(outputs);
     if ($isunknown(cal))
       unknown_bits++;
+    if ($isunknown(dh))
+      unknown_bits++;
   endtask
 
   task automatic check_reset_state(string where);
     compare(where, {1'b0, 1'b1, 1'b1, 1'b1, PRECHARGE, 1'b1, MID_TRIM, 1'b0, 10'd0, 3'b000}, {64{1'b1}});
     check_cal(where, 1'b1);
+    check_level(where, "dh", dh, 1'b0);
     last_dout = 10'd0;
     stored_trim = MID_TRIM;
   endtask
@@ -325,6 +338,7 @@ module cupcal_ctrl_tb;
     if (((outputs ^ expected) & mask) !== 64'd0)
       compare($sformatf("%s%0d", rising ? "r" : "f", cycle_index), expected, mask);
     check_cal($sformatf("%s%0d", rising ? "r" : "f", cycle_index), !expected[1]);
+    check_level($sformatf("%s%0d", rising ? "r" : "f", cycle_index), "dh", dh, table_dh[entry]);
 
     if (mask[3] == 1'b0)
       last_dout = dout;
@@ -355,8 +369,8 @@ module cupcal_ctrl_tb;
     cycle_index = 0;
   end
 
-  always @(outputs or cal)
-    if (reset_seen && ($isunknown(outputs) || $isunknown(cal)))
+  always @(outputs or cal or dh)
+    if (reset_seen && ($isunknown(outputs) || $isunknown(cal) || $isunknown(dh)))
       unknown_events++;
 
 
@@ -501,23 +515,29 @@ module cupcal_ctrl_tb;
                           pulses, converted));
   endtask
 
+  // With a comparator error the two passes can stop on either side of a
+  // word, so their rounded mean is held to one step. Without one the
+  // half-step element makes both passes round, and the word is held to half
+  // a step.
   task automatic case_calibration_sweep();
     real balance [0:4];
-    real lower, deviation, worst [0:1];
-    int  checked, misses [0:1];
-    real error, scale;
+    real lower, deviation, worst [0:2];
+    int  checked, misses [0:2];
+    real error, scale, limit;
     logic [6:0] word;
 
     start_case(1);
     checked = 0;
-    for (int sign = 0; sign < 2; sign++) begin
-      error = sign == 0 ? 1.5 : -1.5;
-      scale = sign == 0 ? 1.1 : 0.9;
-      worst[sign] = 0.0;
-      misses[sign] = 0;
+    for (int setting = 0; setting < 3; setting++) begin
+      error = setting == 0 ? 1.5 : setting == 1 ? -1.5 : 0.0;
+      scale = setting == 0 ? 1.1 : setting == 1 ? 0.9 : 1.0;
+      limit = setting == 2 ? 0.5 : 1.0;
+      worst[setting] = 0.0;
+      misses[setting] = 0;
       for (int point = 0; point < sweep_points; point++) begin
         model.set_nominal();
         model.trim_unit = 0.125 * scale;
+        model.half_weight = model.trim_unit / 2;
         model.error = error;
         model.weight[0] = 1.02;
         model.weight[1] = 1.97;
@@ -550,9 +570,9 @@ module cupcal_ctrl_tb;
           word = trim[7*c +: 7];
           checked++;
           deviation = $isunknown(word) ? 99.0 : word - balance[c];
-          worst[sign] = worse(worst[sign], deviation);
-          if (!within_one_step(word, balance[c])) begin
-            misses[sign]++;
+          worst[setting] = worse(worst[setting], deviation);
+          if (!within_steps(word, balance[c], limit)) begin
+            misses[setting]++;
             note_error($sformatf("error %+.1f: C%0d word %0d for balance %.2f",
                                  error, c + 5, word, balance[c]));
           end
@@ -560,9 +580,10 @@ module cupcal_ctrl_tb;
       end
     end
     finish_case($sformatf({"%0d words, balance %.2f to %.2f steps, worst %+.2f steps at +1.5 LSB (trim unit x1.1) ",
-                           "and %+.2f at -1.5 LSB (x0.9), %0d and %0d beyond one step"},
+                           "and %+.2f at -1.5 LSB (x0.9), %0d and %0d beyond one step, worst %+.2f with no ",
+                           "error, %0d beyond half a step"},
                           checked, SWEEP_LOW, SWEEP_LOW + (sweep_points - 1) * SWEEP_STEP,
-                          worst[0], worst[1], misses[0], misses[1]));
+                          worst[0], worst[1], misses[0], misses[1], worst[2], misses[2]));
   endtask
 
   task automatic case_reset_restart();
@@ -648,7 +669,7 @@ module cupcal_ctrl_tb;
     if (unknown_bits != 0 || unknown_events != 0)
       note_error($sformatf("%0d unknown output bits sampled, %0d unknown output events",
                            unknown_bits, unknown_events));
-    finish_case($sformatf("%0d unknown bits in %0d samples of 65 output bits", unknown_bits, samples));
+    finish_case($sformatf("%0d unknown bits in %0d samples of 66 output bits", unknown_bits, samples));
   endtask
 
   // known answers for the helpers and the model
@@ -659,7 +680,7 @@ module cupcal_ctrl_tb;
 
   cupcal_model probe (
       .trk(probe_trk), .rst(probe_rst), .az(probe_az), .cal(1'b0), .en(probe_en), .d(probe_d),
-      .dd(probe_dd), .trim(probe_trim), .clk_cmp(probe_fire), .cmp(probe_cmp)
+      .dd(probe_dd), .dh(1'b0), .trim(probe_trim), .clk_cmp(probe_fire), .cmp(probe_cmp)
   );
 
   int self_passed, self_failed;
@@ -728,13 +749,17 @@ module cupcal_ctrl_tb;
     expect_true("ideal code below zero", ideal_code(-0.01) == 0);
     expect_true("ideal code above full scale", ideal_code(1.01) == 1023);
 
-    expect_true("word at balance", within_one_step(7'd64, 64.0));
-    expect_true("word one step above", within_one_step(7'd65, 64.0));
-    expect_true("word one step below", within_one_step(7'd63, 64.0));
-    expect_true("word two steps above", !within_one_step(7'd66, 64.0));
-    expect_true("word two steps below", !within_one_step(7'd62, 64.0));
-    expect_true("word 1.05 steps below", !within_one_step(7'd64, 65.05));
-    expect_true("unknown word", !within_one_step(7'bx, 64.0));
+    expect_true("word at balance", within_steps(7'd64, 64.0, 1.0));
+    expect_true("word one step above", within_steps(7'd65, 64.0, 1.0));
+    expect_true("word one step below", within_steps(7'd63, 64.0, 1.0));
+    expect_true("word two steps above", !within_steps(7'd66, 64.0, 1.0));
+    expect_true("word two steps below", !within_steps(7'd62, 64.0, 1.0));
+    expect_true("word 1.05 steps below", !within_steps(7'd64, 65.05, 1.0));
+    expect_true("unknown word", !within_steps(7'bx, 64.0, 1.0));
+    expect_true("word half a step above", within_steps(7'd64, 63.5, 0.5));
+    expect_true("word half a step below", within_steps(7'd64, 64.5, 0.5));
+    expect_true("word 0.55 steps above", !within_steps(7'd64, 63.45, 0.5));
+    expect_true("word 0.55 steps below", !within_steps(7'd64, 64.55, 0.5));
 
     expect_true("worst of 0.3 then -0.9", worse(worse(0.0, 0.3), -0.9) == -0.9);
     expect_true("worst of -0.9 then 0.3", worse(worse(0.0, -0.9), 0.3) == -0.9);
