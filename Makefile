@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := boot cdac trimsw dacdrv preamp latch bias
+CELLS := boot cdac trimsw dacdrv preamp latch bias halfdrv
 BUILD := build
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 CONFIGS := signoff/cupcal.toml signoff/cdac.toml
@@ -55,7 +55,7 @@ include mk/records.mk
 
 # block benches of the design review, outside CI
 BLOCK_BENCHES := core_ramp preamp_gain preamp_recovery comparator_conversion comparator_offset \
-	latch_resolve bias_current preamp_reset trimsw_track dacdrv_settle boot_track cdac_check
+	latch_resolve bias_current preamp_reset trimsw_track dacdrv_settle boot_track cdac_check halfdrv_step
 
 .PHONY: blocks core-ramp preamp-noise
 

@@ -14,6 +14,9 @@ Vb2 b2 0 0
 Vb1 b1 0 0
 Vb0 b0 0 0
 Vbd bd 0 0
+Vbh bh 0 0
+* bm floats as in calibration, the resistor only sets its operating point
+Rbm bm 0 1e12
 Vt9_6 t9_6 0 0
 Vt9_5 t9_5 0 0
 Vt9_4 t9_4 0 0
@@ -50,7 +53,7 @@ Vt5_2 t5_2 0 0
 Vt5_1 t5_1 0 0
 Vt5_0 t5_0 0 0
 
-Xdac top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd
+Xdac top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd bh bm
 + t9_6 t9_5 t9_4 t9_3 t9_2 t9_1 t9_0 t8_6 t8_5 t8_4 t8_3 t8_2 t8_1 t8_0
 + t7_6 t7_5 t7_4 t7_3 t7_2 t7_1 t7_0 t6_6 t6_5 t6_4 t6_3 t6_2 t6_1 t6_0
 + t5_6 t5_5 t5_4 t5_3 t5_2 t5_1 t5_0
@@ -64,6 +67,7 @@ let omega = 2 * pi * 1e6
 foreach net b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd t9_6 t9_5 t9_4 t9_3 t9_2 t9_1 t9_0 t8_6 t8_5 t8_4 t8_3 t8_2 t8_1 t8_0 t7_6 t7_5 t7_4 t7_3 t7_2 t7_1 t7_0 t6_6 t6_5 t6_4 t6_3 t6_2 t6_1 t6_0 t5_6 t5_5 t5_4 t5_3 t5_2 t5_1 t5_0
   let c_$net = mag(i(v$net)) / omega * 1e15
 end
+let c_bh = mag(i(vbh)) / omega * 1e15
 let top_pf = mag(i(vtop)) / omega * 1e12
 
 * unit from the whole main array, trim unit from all five trim arrays
@@ -75,7 +79,24 @@ end
 let unit_ff = main / 984
 let trim_unit_ff = trim / 635
 let lsb = (main + 64 * trim_unit_ff * 5) / 1024
-let trim_step_lsb = trim_unit_ff / lsb
+let trim_unit_lsb = trim_unit_ff / lsb
+
+* largest change between adjacent trim words, where setting bit j clears the bits below it
+let trim_step_ff = 0
+foreach k 9 8 7 6 5
+  let below = 0
+  foreach j 0 1 2 3 4 5 6
+    let change = abs(c_t{$k}_$j - below)
+    if change > trim_step_ff
+      let trim_step_ff = change
+    end
+    let below = below + c_t{$k}_$j
+  end
+end
+let trim_step_lsb = trim_step_ff / lsb
+
+* half-step element against the mean trim unit
+let half_step_ratio = c_bh / trim_unit_ff
 
 * weights in units as drawn, trims left out
 let weight_c9 = c_b9 / unit_ff
@@ -279,7 +300,7 @@ if abs(c_t5_0 / trim_unit_ff - 1) > 0.5
   echo t5_0 drawn 1 trim units
 end
 
-print unit_ff trim_unit_ff trim_step_lsb top_pf count_errors
+print unit_ff trim_unit_ff trim_unit_lsb trim_step_lsb half_step_ratio top_pf count_errors
 print weight_c0 weight_c1 weight_c2 weight_c3 weight_c4 weight_c5 weight_c6 weight_c7 weight_c8 weight_c9 weight_cd
 .endc
 .end

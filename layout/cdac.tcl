@@ -198,6 +198,29 @@ foreach index {5 6 7 8 9} {
     lappend spine_y $y
 }
 
+# half-step element, top -- upper -- bm -- lower -- bh
+# The two trim units stand in a column left of C5's trim block, at its pitch and beside its
+# rows 0 and 2, so that their plates and fringes match the trim units' and the ratio follows
+# the trim step over the capacitor corners. Row 1 stays empty, because with the units in
+# adjacent rows the top and bh plates coupled directly and lifted the ratio to 0.55 at ff_hot.
+# bm is the capm side of both units and one metal4 strip. A metal3 plate or metal2 track on bm
+# would add about 0.6 fF to vss and pull the ratio down.
+set half_x [expr {$trim_x - $trim_pitch_x}]
+set upper_y [expr {2 * $trim_pitch_y}]
+foreach y [list 0 $upper_y] {
+    box 0 0 0 0
+    getcell cdac_trim child 0 0 parent ${half_x}um ${y}um
+}
+set x [expr {$half_x - 0.73}]
+rect metal4 [expr {$x - 0.305}] -1.5 [expr {$x + 0.305}] [expr {$upper_y + 1.0}]
+pin bm metal4 $x -1.2
+
+# top to the upper plate from column 0's strip, bh down from the lower plate
+set x [expr {$half_x + 1.17}]
+rect metal4 [expr {$x - 0.24}] $upper_y [expr {$trim_x - 1.035}] [expr {$upper_y + 0.3}]
+rect metal4 [expr {$x - 0.24}] -1.5 [expr {$x + 0.24}] 0
+pin bh metal4 $x -1.2
+
 # top plate bus and spine
 rect metal5 [expr {$pitch_x - 1.53}] [expr {$top_y - 1.0}] [expr {$spine + 1.0}] [expr {$top_y + 1.0}]
 set spine_y [lsort -real [concat $spine_y $top_y]]

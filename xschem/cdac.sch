@@ -16,42 +16,44 @@ C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=b2}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=b1}
 C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=b0}
 C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=bd}
-C {devices/iopin.sym} -400 480 0 0 {name=p13 lab=t9_6}
-C {devices/iopin.sym} -400 520 0 0 {name=p14 lab=t9_5}
-C {devices/iopin.sym} -400 560 0 0 {name=p15 lab=t9_4}
-C {devices/iopin.sym} -400 600 0 0 {name=p16 lab=t9_3}
-C {devices/iopin.sym} -400 640 0 0 {name=p17 lab=t9_2}
-C {devices/iopin.sym} -400 680 0 0 {name=p18 lab=t9_1}
-C {devices/iopin.sym} -400 720 0 0 {name=p19 lab=t9_0}
-C {devices/iopin.sym} -400 760 0 0 {name=p20 lab=t8_6}
-C {devices/iopin.sym} -400 800 0 0 {name=p21 lab=t8_5}
-C {devices/iopin.sym} -400 840 0 0 {name=p22 lab=t8_4}
-C {devices/iopin.sym} -400 880 0 0 {name=p23 lab=t8_3}
-C {devices/iopin.sym} -400 920 0 0 {name=p24 lab=t8_2}
-C {devices/iopin.sym} -400 960 0 0 {name=p25 lab=t8_1}
-C {devices/iopin.sym} -400 1000 0 0 {name=p26 lab=t8_0}
-C {devices/iopin.sym} -400 1040 0 0 {name=p27 lab=t7_6}
-C {devices/iopin.sym} -400 1080 0 0 {name=p28 lab=t7_5}
-C {devices/iopin.sym} -400 1120 0 0 {name=p29 lab=t7_4}
-C {devices/iopin.sym} -400 1160 0 0 {name=p30 lab=t7_3}
-C {devices/iopin.sym} -400 1200 0 0 {name=p31 lab=t7_2}
-C {devices/iopin.sym} -400 1240 0 0 {name=p32 lab=t7_1}
-C {devices/iopin.sym} -400 1280 0 0 {name=p33 lab=t7_0}
-C {devices/iopin.sym} -400 1320 0 0 {name=p34 lab=t6_6}
-C {devices/iopin.sym} -400 1360 0 0 {name=p35 lab=t6_5}
-C {devices/iopin.sym} -400 1400 0 0 {name=p36 lab=t6_4}
-C {devices/iopin.sym} -400 1440 0 0 {name=p37 lab=t6_3}
-C {devices/iopin.sym} -400 1480 0 0 {name=p38 lab=t6_2}
-C {devices/iopin.sym} -400 1520 0 0 {name=p39 lab=t6_1}
-C {devices/iopin.sym} -400 1560 0 0 {name=p40 lab=t6_0}
-C {devices/iopin.sym} -400 1600 0 0 {name=p41 lab=t5_6}
-C {devices/iopin.sym} -400 1640 0 0 {name=p42 lab=t5_5}
-C {devices/iopin.sym} -400 1680 0 0 {name=p43 lab=t5_4}
-C {devices/iopin.sym} -400 1720 0 0 {name=p44 lab=t5_3}
-C {devices/iopin.sym} -400 1760 0 0 {name=p45 lab=t5_2}
-C {devices/iopin.sym} -400 1800 0 0 {name=p46 lab=t5_1}
-C {devices/iopin.sym} -400 1840 0 0 {name=p47 lab=t5_0}
-C {devices/iopin.sym} -400 1880 0 0 {name=p48 lab=vss}
+C {devices/iopin.sym} -400 480 0 0 {name=p141 lab=bh}
+C {devices/iopin.sym} -400 520 0 0 {name=p142 lab=bm}
+C {devices/iopin.sym} -400 560 0 0 {name=p13 lab=t9_6}
+C {devices/iopin.sym} -400 600 0 0 {name=p14 lab=t9_5}
+C {devices/iopin.sym} -400 640 0 0 {name=p15 lab=t9_4}
+C {devices/iopin.sym} -400 680 0 0 {name=p16 lab=t9_3}
+C {devices/iopin.sym} -400 720 0 0 {name=p17 lab=t9_2}
+C {devices/iopin.sym} -400 760 0 0 {name=p18 lab=t9_1}
+C {devices/iopin.sym} -400 800 0 0 {name=p19 lab=t9_0}
+C {devices/iopin.sym} -400 840 0 0 {name=p20 lab=t8_6}
+C {devices/iopin.sym} -400 880 0 0 {name=p21 lab=t8_5}
+C {devices/iopin.sym} -400 920 0 0 {name=p22 lab=t8_4}
+C {devices/iopin.sym} -400 960 0 0 {name=p23 lab=t8_3}
+C {devices/iopin.sym} -400 1000 0 0 {name=p24 lab=t8_2}
+C {devices/iopin.sym} -400 1040 0 0 {name=p25 lab=t8_1}
+C {devices/iopin.sym} -400 1080 0 0 {name=p26 lab=t8_0}
+C {devices/iopin.sym} -400 1120 0 0 {name=p27 lab=t7_6}
+C {devices/iopin.sym} -400 1160 0 0 {name=p28 lab=t7_5}
+C {devices/iopin.sym} -400 1200 0 0 {name=p29 lab=t7_4}
+C {devices/iopin.sym} -400 1240 0 0 {name=p30 lab=t7_3}
+C {devices/iopin.sym} -400 1280 0 0 {name=p31 lab=t7_2}
+C {devices/iopin.sym} -400 1320 0 0 {name=p32 lab=t7_1}
+C {devices/iopin.sym} -400 1360 0 0 {name=p33 lab=t7_0}
+C {devices/iopin.sym} -400 1400 0 0 {name=p34 lab=t6_6}
+C {devices/iopin.sym} -400 1440 0 0 {name=p35 lab=t6_5}
+C {devices/iopin.sym} -400 1480 0 0 {name=p36 lab=t6_4}
+C {devices/iopin.sym} -400 1520 0 0 {name=p37 lab=t6_3}
+C {devices/iopin.sym} -400 1560 0 0 {name=p38 lab=t6_2}
+C {devices/iopin.sym} -400 1600 0 0 {name=p39 lab=t6_1}
+C {devices/iopin.sym} -400 1640 0 0 {name=p40 lab=t6_0}
+C {devices/iopin.sym} -400 1680 0 0 {name=p41 lab=t5_6}
+C {devices/iopin.sym} -400 1720 0 0 {name=p42 lab=t5_5}
+C {devices/iopin.sym} -400 1760 0 0 {name=p43 lab=t5_4}
+C {devices/iopin.sym} -400 1800 0 0 {name=p44 lab=t5_3}
+C {devices/iopin.sym} -400 1840 0 0 {name=p45 lab=t5_2}
+C {devices/iopin.sym} -400 1880 0 0 {name=p46 lab=t5_1}
+C {devices/iopin.sym} -400 1920 0 0 {name=p47 lab=t5_0}
+C {devices/iopin.sym} -400 1960 0 0 {name=p48 lab=vss}
 T {main array, unit 3.1 x 3.1 (21.1 fF)} -200 -260 0 0 0.25 0.25 {}
 T {c0 (capm) on top, c1 (metal3) on the driven plate} -200 -230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C9[503:0] model=cap_mim_m3_1 W=3.1 L=3.1 MF=1 spiceprefix=X}
@@ -239,3 +241,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1040 0 0 {name=T5_0 model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} 960 1010 0 0 {name=p139 lab=top}
 C {devices/lab_pin.sym} 960 1070 0 0 {name=p140 lab=t5_0}
 T {1 trim units} 980 1075 0 0 0.2 0.2 {}
+T {half-step element, two trim units in series, bm held at vss by halfdrv while bh is low} -200 1160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1240 0 0 {name=CH_U model=cap_mim_m3_1 W=1.0 L=1.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1210 0 0 {name=p143 lab=bm}
+C {devices/lab_pin.sym} 0 1270 0 0 {name=p144 lab=top}
+T {trim unit, capm on bm so that bm keeps no metal3 plate} 20 1275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 1240 0 0 {name=CH_L model=cap_mim_m3_1 W=1.0 L=1.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 160 1210 0 0 {name=p145 lab=bm}
+C {devices/lab_pin.sym} 160 1270 0 0 {name=p146 lab=bh}
+T {trim unit, equal to the upper, so top sees half a unit} 180 1275 0 0 0.2 0.2 {}
