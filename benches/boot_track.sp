@@ -82,11 +82,9 @@ Xtrim5_1 b5 t5_1 high vdd vss trimsw
 Xtrim5_0 b5 t5_0 high vdd vss trimsw
 
 * dac, and the preamp whose reset switch holds top at vref
-Xdac top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd
-+ t9_6 t9_5 t9_4 t9_3 t9_2 t9_1 t9_0 t8_6 t8_5 t8_4 t8_3 t8_2 t8_1 t8_0
-+ t7_6 t7_5 t7_4 t7_3 t7_2 t7_1 t7_0 t6_6 t6_5 t6_4 t6_3 t6_2 t6_1 t6_0
-+ t5_6 t5_5 t5_4 t5_3 t5_2 t5_1 t5_0
-+ vss cdac
+Xdac top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd 0 0 t9_6 t9_5 t9_4 t9_3 t9_2 t9_1 t9_0 t8_6 t8_5 t8_4
++ t8_3 t8_2 t8_1 t8_0 t7_6 t7_5 t7_4 t7_3 t7_2 t7_1 t7_0 t6_6 t6_5 t6_4 t6_3 t6_2 t6_1 t6_0
++ t5_6 t5_5 t5_4 t5_3 t5_2 t5_1 t5_0 vss cdac
 Xpreamp top vref rst az 0 outp outn ibias vdd vss preamp
 Xbias ibias vdd vss bias
 

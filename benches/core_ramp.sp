@@ -22,8 +22,8 @@ xbuf_az az_source 0 0 vdd vdd az sky130_fd_sc_hd__buf_2
 xbuf_en en_source 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
 * plates on vref until r0, trims at mid-scale
-xcore vin vref trk rst az 0 en vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0
-+ 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 cmp vdd 0 core
+xcore vin vref trk rst az 0 en vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 vdd 0 0 0 0 0 0
++ vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 cmp vdd 0 core
 
 .control
 set num_threads=1

@@ -48,9 +48,8 @@ xbuf_dd lower_source 0 0 vdd vdd dd sky130_fd_sc_hd__buf_2
 xbuf_clk clk_source 0 0 vdd vdd clk_cmp sky130_fd_sc_hd__buf_2
 
 * cal low, trims at mid-scale word 64
-xcore vin vref trk rst az 0 en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dd
-+ vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0
-+ clk_cmp cmp vdd 0 core
+xcore vin vref trk rst az 0 en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dd 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0
++ 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 clk_cmp cmp vdd 0 core
 .ic v(xcore.xlatch.q)=0 v(xcore.xlatch.q_b)={vdd}
 
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13

@@ -22,10 +22,9 @@ Xpark5 b9 t9_5 vss vdd vss trimsw
 Xpark0 b9 t9_0 vss vdd vss trimsw
 
 * dac with its top held at vref by the preamp's reset switch
-Xdac top b9 vss vss vss vss vss vss vss vss vss vss
-+ t9_6 t9_5 vss vss vss vss t9_0
-+ vss vss vss vss vss vss vss  vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss  vss vss vss vss vss vss vss vss cdac
+Xdac top b9 vss vss vss vss vss vss vss vss vss vss 0 0 t9_6 t9_5 vss vss vss vss t9_0 vss vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vss vss vss vss cdac
 Xpreamp top vref rst rst 0 outp outn ibias vdd vss preamp
 Xbias ibias vdd vss bias
 

@@ -1,4 +1,4 @@
-.subckt core vin vref trk rst az cal en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dd trim34 trim33
+.subckt core vin vref trk rst az cal en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dd dh trim34 trim33
 + trim32 trim31 trim30 trim29 trim28 trim27 trim26 trim25 trim24 trim23 trim22 trim21
 + trim20 trim19 trim18 trim17 trim16 trim15 trim14 trim13 trim12 trim11 trim10 trim9
 + trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk_cmp cmp vdd vss
@@ -7,9 +7,12 @@
 xboot vin trk b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd vdd vss boot
 
 * capacitor array
-xdac top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd t9_6 t9_5 t9_4 t9_3 t9_2 t9_1 t9_0 t8_6 t8_5
+xdac top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd bh bm t9_6 t9_5 t9_4 t9_3 t9_2 t9_1 t9_0 t8_6 t8_5
 + t8_4 t8_3 t8_2 t8_1 t8_0 t7_6 t7_5 t7_4 t7_3 t7_2 t7_1 t7_0 t6_6 t6_5 t6_4 t6_3 t6_2
 + t6_1 t6_0 t5_6 t5_5 t5_4 t5_3 t5_2 t5_1 t5_0 vss cdac
+
+* half-step element, driven with the lower group in calibration only
+xhalf dh bh bm vref vdd vss halfdrv
 
 * trim switches
 xtrim9_6 b9 t9_6 trim34 vdd vss trimsw size=8
