@@ -23,7 +23,15 @@ Cells
      - 3.1 x 3.1 um cap_mim_m3_1 units (21.1 fF drawn) and 1.0 x 1.0 um trim
        units (2.65 fF drawn). C0 to C4 and the dummy are 1 to 16 units, C5 to
        C9 are 24, 56, 120, 248 and 504 units, each with a 7-bit trim array of
-       1 to 64 trim units. Drawn by ``layout/cdac.tcl`` (see Drawn DAC below).
+       1 to 64 trim units. The half-step element is two trim units in series
+       from the top plate through bm to bh. Drawn by ``layout/cdac.tcl`` (see
+       Drawn DAC below).
+   * - halfdrv
+     - Drives bh from vref and holds bm at vss through a minimum nfet while dh
+       is low. The input inverter's output dh_b ramps into a 6 x 6 um MIM
+       (76 fF), and bh's pull-down is a low-threshold 0.84/0.15 nfet, so when
+       dh rises bh stays at vss until the bm switch is off, and no charge
+       leaves bm. The pull-up is a 0.42/1 pfet_01v8_lvt from vref.
    * - trimsw
      - Low-threshold transmission gate (nfet_01v8_lvt 0.84/0.15, pfet_01v8_lvt
        1.26/0.35 with its n-well on vdd) to the bit plate, an nfet to vss
@@ -101,7 +109,10 @@ calibration comparison then takes five cycles: rst falls at r0, az at f1, the
 DAC switches from configuration A to B at f2, clk_cmp fires at r4, and f4 ends
 the comparison with rst and az high and the next configuration A. cal is high
 from reset until calibration ends, which takes 366 cycles (114.4 us at
-3.2 MHz). Calibration ends as a frame ends, with every plate on vref.
+3.2 MHz). Calibration ends as a frame ends, with every plate on vref. dh
+follows dd in every calibration comparison, so the half-step element moves
+with the lower group, and stays low from reset, in the hold cycles and in
+conversion.
 
 Block bench results
 -------------------
@@ -379,18 +390,34 @@ samples a corner.
      - 17.3 to 24.3
      - 40 (plan)
 
-The plan's design target for the MSB residual, 0.18 LSB, assumes half a step
-of rounding plus noise. A successive approximation on the trim word stops at
-the largest word whose capacitor is still below its sum, so without noise or
-offset both passes give that same word and the stored mean keeps it: the
-residual reaches a whole step (0.12 to 0.14 LSB), not half. The search in
-Icarus was run again on the couplings of six ff_hot samples (trim bench at the
-start of this revision, 20 noise seeds each): with noise and pass errors set to
-zero the residual reached 0.115 LSB, with the measured pass errors and no noise
-0.105 LSB, and with both 0.207 LSB. Rounding to the nearest word needs half a
-step of deliberate difference between the two passes, which the array has no
-element for, or more passes, which lengthen calibration; neither is built, and
-the target stays listed in signoff/pending.
+A successive approximation on the trim word stops at the largest word whose
+capacitor is still below its sum, so on its own it truncates, and the residual
+of the first release reached a whole step (0.12 to 0.15 LSB) before noise,
+0.217 LSB worst at ff_hot. The half-step element makes the search round. It is
+switched with the lower group in every calibration comparison, so each pass
+stops at the largest word whose capacitor is below its sum plus half a step,
+the word nearest balance. Its coupling with bm floating is 0.500 to 0.501 of
+the mean trim unit on the extracted DAC at the four corners (cdac_check). In
+circuit it delivers 0.436 to 0.452 of a trim step (halfdrv_step), because the
+bm switch adds its junction and its channel charge to bm, so the threshold
+sits about 0.06 step below the middle, about 0.008 LSB.
+
+With a pass error the two passes can stop on either side of a word, and their
+mean then sits up to half a step plus that error from balance. A truncating and
+a rounding mean differ only in how such a tie breaks, so with the element they
+are equally good (controller bench sweep, worst -0.55 and -0.80 steps against
++0.55 and +0.80 at 1.5 LSB of error) and the planted truncating mean is no
+longer caught (a listed miss in signoff/pending). Without a pass error the
+stored word is within half a step of balance over the whole sweep.
+
+The worst sample at tt, sample 16 (0.207 LSB, trim bench at commit 7d86bfa with the
+element wired), has pass errors of +0.118 and +0.040 LSB from the C5
+staircase. The search in Icarus on that sample's own parameters gives
+0.099 LSB with noise off, and 0.068 LSB with noise on or off when both pass
+errors are set to their mean. The half difference of the two, 0.039 LSB, is a
+quarter of the staircase's 0.158 LSB grid, so this figure is bounded by how
+finely the pass errors are measured, which the bisection of the model's
+parameters refines.
 
 The ways to average the comparator noise in calibration differ in cost:
 

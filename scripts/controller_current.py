@@ -366,7 +366,7 @@ def testbench(words, decisions, first, frames, flops, outputs):
         "  logic decision = 1'b0;",
         "  logic search_cmp = 1'b0;",
         "  logic cmp;",
-        "  logic trk, rst, az, cal, en, dd, clk_cmp, valid, cal_done, track;",
+        "  logic trk, rst, az, cal, en, dd, dh, clk_cmp, valid, cal_done, track;",
         "  logic [9:0] d, dout;",
         "  logic [34:0] trim;",
         "  logic [6:0] wanted [0:4];",
