@@ -8,7 +8,11 @@ Each fault found is listed below with the change made to the plan and the test
 or run that covers it. R13 was found later, in the first transistor run, and
 changed the frame timing. R14 to R16 came from a second check of the plan, and
 R17 to R20 from reading the first cut's waveforms at every corner with the
-boot, plate and top nodes saved. They were worked through in the same way. Numbers are estimates from that check, to be confirmed
+boot, plate and top nodes saved. R21 to R33 came from reading the first release
+as a release review: netlists and waveforms at every corner, a latch-only deck
+with the kit's time-dependent channel charge, the model's benches rerun from
+CI's parameters and transistor runs at inputs and temperatures other than the
+benches' own. They were worked through in the same way. Numbers are estimates from that check, to be confirmed
 by the runs named. Where the covering test is not built yet, the table names
 the part of the work that brings it, and signoff/pending holds the item.
 
@@ -230,6 +234,122 @@ the part of the work that brings it, and signoff/pending holds the item.
      - the converter bench at tt, row supply_current: the netlist runs the last
        of the four frames from the state the RTL reached after calibrating to
        the run's trim words (scripts/controller_current.py).
+   * - R21
+     - At every reset at ff_hot the StrongARM's high regeneration node rose
+       from 1.89 to 2.32 V (2.41 V with trnqsmod = 1), so the set and reset
+       inverters saw 2.32 V from gate to source. The conducting cross-coupled
+       NMOS lifts its own gate when its source and drain are pulled to vdd
+       through small precharge devices.
+     - serious
+     - Equalisers across the node pairs during reset, a shorter cross pair
+       and a precharge released over about 1.5 ns by the latch's own clock
+       driver.
+     - latch_stress (every latch MOS over twelve fires, trap and gear) at the
+       four corners and ff_cold; device_peak over every MOS of every cell in
+       the converter run at every corner.
+   * - R22
+     - At every fire the drain nodes reached 2.60 to 2.65 V, 2.33 V from drain
+       to source on the conducting input device, because the 16/1 pair's gate
+       charge dumped into them when a 2/0.15 tail switch driven by a kit buffer
+       pulled the tail down in about 40 ps.
+     - serious
+     - The latch's own clock driver slows the tail's edge to about 1 ns
+       through a weak tail switch, and the input pair is shorter with its
+       area kept for offset.
+     - latch_stress and device_peak as for R21; comparator_offset at the four
+       corners and at 10 mismatch seeds after the change; latch_resolve.
+   * - R23
+     - device_peak passed at ff_hot by 2 mV, read 1.953 V at other input
+       codes and 1.962 V at ff, 1.89 V, -20 C on a driver, and left out the
+       preamp, bias and latch. The set-reset stack nodes undershot to -0.22 V,
+       2.10 V on their upper devices.
+     - serious
+     - The row covers every MOS of every cell (scripts/converter.py), and the
+       converter prints the worst device of each cell. The design target is
+       20 mV beyond the rails. The set-reset latch became single pull-downs
+       against a weak keeper, with no stacked nodes.
+     - device_peak at the four CI corners; the converter at ff_cold
+       (benches/records.toml) with trapezoidal and gear integration, recorded.
+   * - R24
+     - ss at 85 C and 1.71 V was not a CI corner. There the settle residue
+       was 0.094 to 0.099 LSB against 0.1, and the model took its residue and
+       noise from other corners.
+     - serious
+     - ss_hot is a fourth corner of every configuration, and the settle
+       residue is brought to 0.05 LSB there.
+     - every row at ss_hot; settle_residue at the four corners.
+   * - R25
+     - The model samples without lag, while the sampling switches' time
+       constant is 9.3 ns at tt and 15.6 ns at ss_cold, so sndr and sfdr could
+       not see the switch.
+     - serious
+     - The bench measures the time constant at several input levels at its
+       corner and seed, and the model lags each plate by it.
+     - Not built yet (signoff/pending, model_sampling_lag): the model's
+       revision.
+   * - R26
+     - The linearity rows carried samples but no corners, so they ran at tt
+       alone.
+     - serious
+     - The locked rows run at the four corners with 10 seeds.
+     - dnl, inl, sndr and sfdr at the four corners.
+   * - R27
+     - The model's pass errors come from a staircase on C5 alone at
+       0.158 LSB, so one step of difference a comparison doubles up the chain
+       (C9 16 steps apart at ff_hot).
+     - serious
+     - Pass errors for each calibrated capacitor by bisection, 0.03 LSB or
+       finer, and a row on each capacitor's residual for the two sets of
+       words.
+     - Not built yet (signoff/pending, model_calibration_words): the model's
+       revision.
+   * - R28
+     - A parameter file missing noise, offsets, residue or trims ran the model
+       as ideal with exit 0.
+     - moderate
+     - Every parameter must be present and parsed.
+     - Not built yet (signoff/pending, model_parameter_file). The half-step
+       element's coupling alone is checked (tests/test_model_params.py).
+   * - R29
+     - The model bench fires the comparator once before reset with cal
+       unknown, and draws conversion noise for it.
+     - minor
+     - No fire before reset.
+     - Not built yet (signoff/pending, model_fire_before_reset).
+   * - R30
+     - Four corners with the linearity rows at every corner need about
+       226 CPU minutes at the first release's costs.
+     - serious
+     - CPU budgets a bench, faults aimed at short benches.
+     - The reversed trim array now fails trim_step in signoff/cdac.toml, on
+       the drawn DAC's cdac_check. The budgets are not met yet
+       (signoff/pending, ci_time).
+   * - R31
+     - A device target of 1.85 V is below the ff_hot supply, which every
+       static stage holds across one device.
+     - serious
+     - The target is 20 mV beyond the rails, -0.02 V for trimmed plates.
+     - device_peak and trimmed_plate_min against the target in the design
+       notes; the rows stay at 1.95 V and -0.06 V.
+   * - R32
+     - The search truncates, so the residual reaches a whole step before
+       noise; more passes with noise as dither round only in the model.
+     - serious
+     - A half-step element, two trim units in series with bm held at vss
+       while bh is low (halfdrv), switched with the lower group in
+       calibration only. Extracted 0.45 to 0.55 of a trim step.
+     - half_step in signoff/cdac.toml at the four corners; halfdrv_step; the
+       controller bench's sweep with no comparator error, within half a step;
+       msb_error at four corners with 30 seeds.
+   * - R33
+     - A tracking loop that tests the stored word alone settles into a
+       one-step oscillation, and a word loaded after r4 moves trim elements
+       that have sampled.
+     - serious
+     - Probe w + 1 and w - 1 in alternate tracking frames and apply every
+       change at f15.
+     - Part of the tracking mode, not built (signoff/pending,
+       background_tracking).
 
 Cases worked through without a fault: the top plate stays between 0.62 and
 1.78 V and the reset PMOS stays off at 1.78 V; the 64 mV forward bias at
@@ -247,6 +367,15 @@ reset switch holds the top plate while every plate rises; tracking keeps about
 falls at f3; a channel step at f4 moves only floating plates that f5
 overwrites; dout needs its own register from f15 to r0, since d then holds the
 precharge level.
+
+Cases of the third round worked through without a fault: the bias cell is a
+resistor into a diode and not self-biased, and the preamp is open loop with
+switched clamps, so no start-up or stability row applies; conversion noise of
+98 to 116 uV (an estimate) costs about 0.5 dB against quantization and is in
+the model; the top plate's kT/C is about 13 uV; clk_cmp cannot glitch, since
+fire changes on the falling clock edge; transistor runs at DC inputs other
+than the benches' own, and at tt with -20 C and 85 C, converted every code
+exactly.
 
 A reset at any time leaves trk low and rst high. The plan also had en low in
 reset, which left every plate floating until calibration began: in the
