@@ -19,6 +19,18 @@ xbias ibias vdd 0 bias
 xpreamp top vref rst az cal outp outn ibias vdd 0 preamp
 xlatch outn outp clk_cmp cmp vdd 0 latch
 
+* a second latch as it fires: tail on, precharge off, drains and regeneration nodes held at vdd
+vfire_clock fire_clock 0 {vdd}
+vdifference difference 0 dc 0 ac 1
+efire_p fire_p vref difference 0 0.5
+efire_n fire_n vref difference 0 -0.5
+xfire fire_p fire_n fire_clock fire_cmp vdd 0 latch
+vhold_p vdd xfire.drain_p 0
+vhold_n vdd xfire.drain_n 0
+vhold_regen_p vdd xfire.regen_p 0
+vhold_regen_n vdd xfire.regen_n 0
+bfire fire_current 0 v = i(vhold_p) - i(vhold_n)
+
 .control
 set num_threads=1
 option klu=0
@@ -39,22 +51,37 @@ setplot noise4
 let bias_resistor_uv = "onoise_total_r.xbias.xrref.x0.rbody" * 1e6
 set bias_resistor_uv = $&bias_resistor_uv
 
+* StrongARM at the start of a fire, input-referred
+* This is an estimate from .noise of a clocked circuit: the input pair at its operating point as the fire
+* starts, weighted by the sinc window of an integration of 0.8 ns, the shortest seen for small inputs
+* (ff_hot). Noise after the regeneration starts is left out.
+noise v(fire_current) vdifference dec 20 50k 100g 1
+setplot noise5
+let integration = 0.8e-9
+let window = (sin(pi * frequency * integration) / (pi * frequency * integration))^2
+let fire_v2 = integ(inoise_spectrum^2 * window)
+let fire_uv = sqrt(fire_v2[length(fire_v2) - 1]) * 1e6
+set fire_uv = $&fire_uv
+
 * clamps on: each clamp's own share is the kT/C it leaves on its coupler
 alterparam clamped = 1
 reset
 noise v(outp,outn) vtop dec 20 50k 10g 1
-setplot noise6
+setplot noise8
 let clamp_p = "onoise_total.m.xpreamp.xmclamp_p.msky130_fd_pr__pfet_01v8"
 let clamp_n = "onoise_total.m.xpreamp.xmclamp_n.msky130_fd_pr__pfet_01v8"
 let clamp_uv = sqrt(clamp_p^2 + clamp_n^2) / $gain * 1e6
 let stored_uv = onoise_total / $gain * 1e6
-let noise_uv = sqrt(2 * $amplify_uv^2 + clamp_uv^2)
+let latch_uv = $fire_uv / $gain
+let preamp_uv = sqrt(2 * $amplify_uv^2 + clamp_uv^2)
+let noise_uv = sqrt(preamp_uv^2 + latch_uv^2)
 
-echo "noise_uv is an estimate from .noise: one amplifying phase doubled, plus the clamps' kT/C"
+echo "noise_uv is an estimate from .noise: one amplifying phase doubled, the clamps' kT/C and the latch over the gain"
 echo "gain = $gain"
 echo "amplify_uv = $amplify_uv"
 echo "bias_resistor_uv = $bias_resistor_uv"
-print clamp_uv stored_uv noise_uv
+echo "fire_uv = $fire_uv"
+print clamp_uv stored_uv latch_uv preamp_uv noise_uv
 
 * calibration, cal high, the same two states
 * The gain is taken at 100 kHz because the band-limited preamp has already lost a few percent at 1 MHz.
@@ -65,22 +92,23 @@ ac lin 1 100k 100k
 let cal_gain = mag(v(outp) - v(outn))
 set cal_gain = $&cal_gain
 noise v(outp,outn) vtop dec 20 50k 10g 1
-setplot noise8
+setplot noise10
 let cal_amplify_uv = onoise_total / $cal_gain * 1e6
 set cal_amplify_uv = $&cal_amplify_uv
 
 alterparam clamped = 1
 reset
 noise v(outp,outn) vtop dec 20 50k 10g 1
-setplot noise10
+setplot noise12
 let clamp_p = "onoise_total.m.xpreamp.xmclamp_p.msky130_fd_pr__pfet_01v8"
 let clamp_n = "onoise_total.m.xpreamp.xmclamp_n.msky130_fd_pr__pfet_01v8"
 let cal_clamp_uv = sqrt(clamp_p^2 + clamp_n^2) / $cal_gain * 1e6
 let cal_stored_uv = onoise_total / $cal_gain * 1e6
-let cal_noise_uv = sqrt(2 * $cal_amplify_uv^2 + cal_clamp_uv^2)
+let cal_latch_uv = $fire_uv / $cal_gain
+let cal_noise_uv = sqrt(2 * $cal_amplify_uv^2 + cal_clamp_uv^2 + cal_latch_uv^2)
 
 echo "cal_gain = $cal_gain"
 echo "cal_amplify_uv = $cal_amplify_uv"
-print cal_clamp_uv cal_stored_uv cal_noise_uv
+print cal_clamp_uv cal_stored_uv cal_latch_uv cal_noise_uv
 .endc
 .end
