@@ -12,13 +12,13 @@ C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=vss}
 
 T {clock driver} -100 -1530 0 0 0.2 0.2 {}
-T {The precharge lets go first and the tail follows, both over about a nanosecond, so that no node is} -100 -1505 0 0 0.2 0.2 {}
+T {The precharge lets go first and the tail follows, each over a few nanoseconds, so that no node is} -100 -1505 0 0 0.2 0.2 {}
 T {kicked past the rails. clk_cmp reaches only Rin, whose filter keeps the kit buffer's edge off the gates.} -100 -1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -100 -1400 0 0 {name=Rin L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -100 -1430 0 1 {name=l1 sig_type=std_logic lab=clk_cmp}
 C {devices/lab_pin.sym} -100 -1370 0 1 {name=l2 sig_type=std_logic lab=clk_in}
 C {devices/lab_pin.sym} -120 -1400 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {about 10 kohm, with Cin a 0.1 ns edge at the first gate} -60 -1365 0 0 0.2 0.2 {}
+T {about 10 kohm, with Cin a 0.3 ns edge at the first gate} -60 -1365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1400 0 0 {name=Cin model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -1430 0 1 {name=l4 sig_type=std_logic lab=clk_in}
 C {devices/lab_pin.sym} 200 -1370 0 1 {name=l5 sig_type=std_logic lab=vss}
@@ -51,11 +51,11 @@ C {devices/lab_pin.sym} 1120 -1220 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1080 -1250 0 0 {name=l22 sig_type=std_logic lab=clk_b}
 C {devices/lab_pin.sym} 1120 -1250 0 1 {name=l23 sig_type=std_logic lab=vss}
 T {minimum} 1160 -1215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -1400 0 0 {name=Rpre L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -1400 0 0 {name=Rpre L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 -1430 0 1 {name=l24 sig_type=std_logic lab=pre_drive}
 C {devices/lab_pin.sym} 1400 -1370 0 1 {name=l25 sig_type=std_logic lab=clk_pre}
 C {devices/lab_pin.sym} 1380 -1400 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {about 40 kohm, with Cpre and the gates a release of about 1.5 ns} 1440 -1365 0 0 0.2 0.2 {}
+T {about 60 kohm, with Cpre and the gates a time constant of about 2.5 ns} 1440 -1365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -1400 0 0 {name=Cpre model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -1430 0 1 {name=l27 sig_type=std_logic lab=clk_pre}
 C {devices/lab_pin.sym} 1700 -1370 0 1 {name=l28 sig_type=std_logic lab=vss}
@@ -165,18 +165,18 @@ C {devices/lab_pin.sym} 2720 -670 0 1 {name=l93 sig_type=std_logic lab=drain_n}
 C {devices/lab_pin.sym} 2680 -700 0 0 {name=l94 sig_type=std_logic lab=clk_pre}
 C {devices/lab_pin.sym} 2720 -700 0 1 {name=l95 sig_type=std_logic lab=vdd}
 T {as Mpre_regen_p} 2760 -665 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -500 0 0 {name=Meq_regen L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -500 0 0 {name=Meq_regen L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -530 0 1 {name=l96 sig_type=std_logic lab=regen_n}
 C {devices/lab_pin.sym} 1220 -470 0 1 {name=l97 sig_type=std_logic lab=regen_p}
 C {devices/lab_pin.sym} 1180 -500 0 0 {name=l98 sig_type=std_logic lab=clk_pre}
 C {devices/lab_pin.sym} 1220 -500 0 1 {name=l99 sig_type=std_logic lab=vdd}
-T {minimum, pulls the high node down as the low one rises at reset} 1260 -465 0 0 0.2 0.2 {}
+T {1/0.15, pulls the high node down before the cross pair can lift it at reset} 1260 -465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -500 0 0 {name=Meq_drain L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -530 0 1 {name=l100 sig_type=std_logic lab=drain_n}
 C {devices/lab_pin.sym} 2220 -470 0 1 {name=l101 sig_type=std_logic lab=drain_p}
 C {devices/lab_pin.sym} 2180 -500 0 0 {name=l102 sig_type=std_logic lab=clk_pre}
 C {devices/lab_pin.sym} 2220 -500 0 1 {name=l103 sig_type=std_logic lab=vdd}
-T {as Meq_regen} 2260 -465 0 0 0.2 0.2 {}
+T {minimum, equal drains at the release} 2260 -465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -250 0 0 {name=Cregen_p model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -280 0 1 {name=l104 sig_type=std_logic lab=regen_p}
 C {devices/lab_pin.sym} 1200 -220 0 1 {name=l105 sig_type=std_logic lab=vss}
