@@ -57,7 +57,7 @@ include mk/records.mk
 BLOCK_BENCHES := core_ramp preamp_gain preamp_recovery comparator_conversion comparator_offset \
 	latch_resolve bias_current preamp_reset trimsw_track dacdrv_settle boot_track cdac_check
 
-.PHONY: blocks core-ramp preamp-noise
+.PHONY: blocks core-ramp preamp-noise latch-stress
 
 blocks: netlists preamp-noise
 	@for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold; do \
@@ -68,6 +68,11 @@ core-ramp: netlists
 
 preamp-noise: netlists
 	for corner in tt ff_hot; do signoff sim signoff/cupcal.toml preamp_noise --corner $$corner; done
+
+# trap and gear in one run, and the fast, cold crossing where edges are fastest
+latch-stress: netlists
+	for corner in tt ss_cold ff_hot ss_hot; do signoff sim signoff/cupcal.toml latch_stress --corner $$corner; done
+	signoff sim $(RECORDS) latch_stress --corner ff_cold
 
 # drawn DAC and its picture
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
