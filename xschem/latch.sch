@@ -104,13 +104,13 @@ C {devices/lab_pin.sym} -80 -220 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -120 -250 0 0 {name=l54 sig_type=std_logic lab=clk_tail}
 C {devices/lab_pin.sym} -80 -250 0 1 {name=l55 sig_type=std_logic lab=vss}
 T {1/0.5, weak, so the pair's channels fill from the tail and not from the drains} -40 -215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -400 0 0 {name=Minp L=0.33 W=48 nf=6 mult=1 ad=6.96 pd=49.74 as=9.28 ps=66.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -400 0 0 {name=Minp L=0.5 W=32 nf=4 mult=1 ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 -430 0 1 {name=l56 sig_type=std_logic lab=drain_p}
 C {devices/lab_pin.sym} -80 -370 0 1 {name=l57 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -120 -400 0 0 {name=l58 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} -80 -400 0 1 {name=l59 sig_type=std_logic lab=vss}
-T {48/0.33, 6 fingers, 16 um2 for offset, short so its channel fills in time} -40 -365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -400 0 0 {name=Minn L=0.33 W=48 nf=6 mult=1 ad=6.96 pd=49.74 as=9.28 ps=66.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {32/0.5, 4 fingers, 16 um2 for offset, short so its channel fills in time, narrow so its overlap barely loads the preamp} -40 -365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -400 0 0 {name=Minn L=0.5 W=32 nf=4 mult=1 ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -430 0 1 {name=l60 sig_type=std_logic lab=drain_n}
 C {devices/lab_pin.sym} 520 -370 0 1 {name=l61 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=l62 sig_type=std_logic lab=inn}
