@@ -22,7 +22,7 @@ T {about 10 kohm, with Cin a 0.3 ns edge at the first gate} -60 -1365 0 0 0.2 0.
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1400 0 0 {name=Cin model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -1430 0 1 {name=l4 sig_type=std_logic lab=clk_in}
 C {devices/lab_pin.sym} 200 -1370 0 1 {name=l5 sig_type=std_logic lab=vss}
-T {about 9 fF, with Rin filters the input edge} 240 -1365 0 0 0.2 0.2 {}
+T {about 9 fF, with Rin a filter on the input edge} 240 -1365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -1400 0 0 {name=Mclk_in_p L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -1430 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 -1370 0 1 {name=l7 sig_type=std_logic lab=clk_b}
@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} -80 220 0 1 {name=l116 sig_type=std_logic lab=set}
 C {devices/lab_pin.sym} -80 280 0 1 {name=l117 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -120 250 0 0 {name=l118 sig_type=std_logic lab=regen_p}
 C {devices/lab_pin.sym} -80 250 0 1 {name=l119 sig_type=std_logic lab=vss}
-T {0.42/0.3, long as the pmos} -40 285 0 0 0.2 0.2 {}
+T {0.42/0.3, as long as the pmos} -40 285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 100 0 0 {name=Mreset_inv_p L=0.3 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 70 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 130 0 1 {name=l121 sig_type=std_logic lab=reset}
