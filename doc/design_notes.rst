@@ -64,9 +64,15 @@ Cells
        60 uA, two 30/2 PMOS feeds return 30 uA to each drain, and 30 x 30 um
        MIMs (1.82 pF) band-limit each drain (calibration gain 23 at ff_hot).
    * - latch
-     - StrongARM with a 16/1 input pair, 8/1 cross-coupled NMOS and 1/0.5
-       cross-coupled PMOS, two small inverters on each regeneration node, then
-       a NAND set-reset latch.
+     - StrongARM with a 32/0.5 input pair (16 um2 of gate for offset), 16/0.5
+       cross-coupled NMOS, 1/0.5 cross-coupled PMOS and a weak 1/0.5 tail
+       switch. Its own clock driver filters clk_cmp (10 kohm high-po into
+       9 fF), releases the minimum precharge devices over about 1.5 ns and
+       then brings the tail on over about 1 ns. Equalisers (1/0.15 across
+       the regeneration nodes, 0.42/0.15 across the drains) and 20 fF on each
+       node take the release and channel charge. Each regeneration node
+       drives one inverter, and the set-reset latch is two single pull-downs
+       against a weak keeper, with no stacked node.
    * - bias
      - 560 um res_high_po_0p35 (about 560 kohm) into a 2/2 diode-connected
        NMOS, 2.0 uA at tt.
