@@ -235,6 +235,85 @@ except cdac_check and settle, which use the extracted DAC.
      - 0.036
      - 0.1
 
+The latch and half-step figures below come from the revision that repaired
+the latch and added the half-step element, each bench run once a corner on
+its own branch before the merge (``signoff sim signoff/cupcal.toml BENCH
+--corner CORNER``, schematic, DAC extracted where the bench has one). The table
+above is from the first release and was not rerun for the other cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 16 16
+
+   * - Figure (bench)
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+   * - latch_device_peak_v, trap / gear (latch_stress)
+     - 1.821 / 1.817
+     - 1.729 / 1.734
+     - 1.906 / 1.906
+     - 1.733 / 1.732
+   * - resolve_ns (latch_resolve)
+     - 7.75
+     - 10.35
+     - 6.12
+     - 11.34
+   * - decision_errors (comparator_conversion)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - offset_lsb (comparator_offset)
+     - 0.014
+     - -0.083
+     - 0.053
+     - -0.053
+   * - latch_uv, latch noise over the preamp gain (preamp_noise, estimate)
+     - 14.4
+     - 12.3
+     - 17.9
+     - 21.3
+   * - noise_uv with the latch (preamp_noise, estimate)
+     - 98.6
+     - 85.7
+     - 116.5
+     - 108.8
+   * - half_step_ratio, extracted (cdac_check)
+     - 0.5005
+     - 0.5000
+     - 0.5014
+     - 0.5000
+   * - trim_step_lsb, largest word step (cdac_check)
+     - 0.1397
+     - 0.1496
+     - 0.1304
+     - 0.1496
+   * - half-step in circuit, rise and fall (halfdrv_step)
+     - 0.444
+     - 0.451
+     - 0.435
+     - 0.452
+   * - halfdrv device peak, bm lowest (halfdrv_step)
+     - 1.840, -0.039
+     - 1.810, -0.036
+     - 1.917, -0.042
+     - 1.756, -0.035
+
+At ff, 1.89 V, -20 C latch_stress reads 1.918 V with trapezoidal and 1.908 V
+with gear integration. With the kit's time-dependent channel charge
+(trnqsmod = 1) the latch's worst device at ff_hot is 1.908 V in a scratch
+deck. The comparator offset at 10 mismatch seeds at tt has a mean of
+0.029 LSB and a sigma of 0.089 LSB, 0.27 LSB at 3 sigma against the plan's 0.5,
+about as before the change (0.265). The latch draws about 1 uA more, from its
+node capacitors and the overlap of its slow internal edges. Its noise at the
+start of a fire is taken from .noise of the input pair with the tail on and the
+drains held, weighted by a 0.8 ns integration window and divided by the preamp
+gain (an estimate, since the latch is a clocked circuit); it adds 1 to 2 % to
+the conversion noise in quadrature. halfdrv's 1.917 V at ff_hot is the kit
+buffer's output on dh overshooting vdd, which gear gives too.
+
 The preamp benches were run after the feed hold change, the others before it;
 that change touches only calibration-mode devices. droop_uv is the top plate's
 change over the bench's hold; a negative figure is a rise of a few microvolts.
@@ -862,7 +941,64 @@ Design failures
        and takes half its channel charge from the regeneration node, which
        the 0.5 um precharge device lets rise to 2.30 V with either partition;
        a precharge device 4 um wide lowers that only to 2.08 V.
-     - Open (signoff/pending). The latch is not part of the device_peak row.
+     - Mended in the next revision of the latch (rows below); the latch is
+       part of the device_peak row.
+   * - The StrongARM's regeneration nodes rose to 2.32 V at every reset and
+       its drain nodes to 2.60 V at every fire at ff_hot (latch_stress on the
+       first-release latch: 2.19 V at tt, 2.32 V at ff_hot, 2.35 V at ff, 1.89 V,
+       -20 C).
+     - At reset the conducting cross-coupled NMOS lifted its own gate through
+       the small precharge devices. At the fire the 16/1 pair's long channel
+       filled from the drains as a kit buffer pulled the tail down in 40 ps;
+       a slow tail alone still left the drains at 2.25 to 2.4 V.
+     - The latch's own clock driver releases the precharge over about 1.5 ns
+       and brings the tail on over about 1 ns through a weak 1/0.5 switch. The
+       pair is 32/0.5 and the cross NMOS 16/0.5 at the same gate areas, with
+       equalisers and 20 fF on each node: 1.906 V at ff_hot and 1.918 V at
+       ff, 1.89 V, -20 C (latch_stress, trap).
+   * - Holding the precharge on while the tail turned on kept the drains at
+       1.91 V, but the latch offset rose to 2.0 to 3.5 mV.
+     - The slowly released precharge devices acted as mismatched loads.
+     - The precharge is released first and the tail follows.
+   * - Long-channel inverters in the first clock driver pushed their outputs
+       0.1 to 0.57 V past the rails, and the kit buffer's output rang to
+       2.00 V with trapezoidal integration.
+     - A fast edge into a long-channel gate couples through its gate-drain
+       capacitance, as in boot and the drivers before.
+     - Minimum inverters with kit resistors and MIM capacitors set the slow
+       edges, and clk_cmp reaches only a 10 kohm, 9 fF filter.
+   * - The NAND set-reset latch's stack nodes undershot to -0.22 V at every
+       fire (2.10 V on their upper devices).
+     - The kit buffers' 40 ps edges drove the stacked nodes below vss.
+     - Single pull-downs against a weak keeper, with no stacked node, and
+       0.3 um buffer inverters with small loads.
+   * - A 48/0.33 input pair took the settle residue at ss_hot to 0.102 LSB.
+     - Its larger gate loaded the preamp's outputs.
+     - The pair is 32/0.5: settle 0.096 LSB at ss_hot.
+   * - The half-step element first read 0.530 to 0.550 of a trim unit.
+     - Its two units sat in adjacent rows, and the top and bh plates coupled
+       0.2 fF directly.
+     - The row between them is left empty: 0.500 to 0.501.
+   * - The first halfdrv delivered 0.417 of a trim step at tt and kicked bh
+       to -0.27 V and bm to -0.14 V.
+     - A fast dh_b edge and a standard-threshold pull-down. With dh_b slowed
+       alone, the pull-up started raising bh while the bm switch still held
+       bm, losing about 0.1 V of swing.
+     - dh_b ramps into a 76 fF MIM, bh's pull-down is low-threshold so it
+       holds bh until the bm switch is off, and the pull-up is 1 um long:
+       0.436 to 0.452 at the four corners, bm no lower than -0.042 V.
+   * - The reversed C7 trim array, moved to cdac_check, could not fail
+       trim_step.
+     - trim_step_lsb was the mean of all 635 trim units, which reversing one
+       array's bits leaves unchanged.
+     - trim_step_lsb is the largest change between adjacent trim words, as in
+       the trim bench, and the mean unit is printed as trim_unit_lsb. Under
+       the fault it reads 15.2 to 17.9 LSB.
+   * - The converter at tt stopped in the controller's netlist with an Icarus
+       error once the controller had dh.
+     - The netlist's testbench declares the controller's signals by name and
+       lacked dh.
+     - dh is declared there.
    * - ngspice took over 9 minutes to read the controller's netlist, and
        290 CPU s for the operating point with both nodes of every latch set.
      - Without ngbehavior=hsa ngspice parses the kit's cell netlists slowly.
