@@ -293,7 +293,7 @@ above is from the first release and was not rerun for the other cells.
    * - half-step in circuit, rise and fall (halfdrv_step)
      - 0.444
      - 0.451
-     - 0.435
+     - 0.436
      - 0.452
    * - halfdrv device peak, bm lowest (halfdrv_step)
      - 1.840, -0.039

@@ -12,8 +12,10 @@ significant capacitors (C5 to C9) are drawn eight LSB short, and each has a
 power-up a foreground self-calibration trims C5, then C6, up to C9 against the
 sum of all lower capacitors. Each comparison is made in two phases so that the
 comparator offset cancels, and each search runs twice with the phases
-exchanged, storing the rounded mean of the two words. The controller then keeps
-the five words and converts.
+exchanged, storing the rounded mean of the two words. A half-step element, two
+trim units in series driven by halfdrv, moves with the lower capacitors in
+every calibration comparison, so each search stops at the word nearest balance
+rather than below it. The controller then keeps the five words and converts.
 
 ```
             trk                                  rst, az, cal         clk_cmp
@@ -110,6 +112,7 @@ model-temperature).
 | `make core-ramp` | The sampling ramp bench of the design review at tt and ss_cold. |
 | `make layout` | Draws the capacitor DAC from layout/cdac.tcl into build/layout/cdac.gds. |
 | `make doc/cdac_layout.png` | Redraws the layout picture in doc/ from the GDS (scripts/plot_layout.py). |
+| `make latch-stress` | The latch's device-voltage bench at the four corners and at ff, 1.89 V, -20 C, with trapezoidal and gear integration. |
 | `make crossings` | The shortest bench of each block at the crossings of the supply, temperature and process ranges (benches/records.toml). |
 | `make converter-mismatch`, `converter-saturation`, `converter-duty`, `power-up`, `power-up-early` | Recorded whole-converter runs: three mismatch seeds, the saturating MSB trial at ss_cold, 55 % clock duty at ss_cold, and a power-up with vdd ramping over 20 us and rst_n released at 1.71 V or at 1.5 V. |
 | `make model-temperature`, `converter-sine` | Recorded runs: the model from -20 to 85 C with the words of a calibration at 27 C, and a full-scale 99.9 kHz sine over 64 conversions on transistors at tt against the model. |
