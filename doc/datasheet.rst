@@ -150,110 +150,126 @@ recorded run named below the table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 11 11 11 11 26
+   :widths: 28 9 9 9 9 10 26
 
    * - Parameter
      - tt
      - ss_cold
      - ff_hot
+     - ss_hot
      - Limit
      - Source
    * - Code error at 51.5, 358.5, 665.5 and 972.5 LSB (LSB)
      - 0
      - 0
      - 0
+     - 0
      - 1
-     - transistors, CI at df3d938
+     - transistors, CI at 02ea189
    * - MSB residual after calibration, worst of 30 samples (LSB)
-     - 0.150
-     - 0.191
-     - 0.217
+     - 0.208
+     - 0.161
+     - 0.140
+     - 0.160
      - 0.25
-     - trim bench, CI at df3d938
+     - trim bench, CI at 02ea189
    * - Trim range either way, least sample (LSB)
-     - 5.77
-     - 6.85
-     - 5.90
+     - 7.01
+     - 7.64
+     - 5.61
+     - 7.64
      - 3 or more
-     - trim bench, CI at df3d938
+     - trim bench, CI at 02ea189
    * - Trim step, worst sample (LSB)
      - 0.143
      - 0.153
      - 0.133
+     - 0.153
      - 0.25
-     - trim bench, CI at df3d938
+     - trim bench, CI at 02ea189
    * - DNL, worst of 10 samples (LSB)
-     - 0.234
-     - 0.14
-     - 0.16
+     - 0.313
+     - 0.250
+     - 0.235
+     - 0.266
      - 0.6
-     - model; tt in CI, ss_cold and ff_hot from 2 samples
+     - model, CI at 02ea189
    * - INL, worst of 10 samples (LSB)
-     - 0.199
-     - 0.12
-     - 0.15
+     - 0.247
+     - 0.198
+     - 0.202
+     - 0.221
      - 1
-     - model; as DNL
+     - model, CI at 02ea189
    * - SNDR at 99.85 kHz, full scale, least sample (dB)
-     - 61.34
-     - 61.52
-     - 61.26
+     - 61.35
+     - 61.47
+     - 61.20
+     - 61.21
      - 58 or more
-     - model; as DNL
+     - model, CI at 02ea189
    * - SFDR at 99.85 kHz, least sample (dB)
-     - 80.3
-     - 81.9
-     - 83.6
+     - 80.03
+     - 81.45
+     - 79.89
+     - 82.18
      - 70 (stretch)
-     - model; as DNL
+     - model, CI at 02ea189
    * - Comparator noise the calibration sees (uV rms)
-     - 51.2
-     - 52.8
-     - 56.7
+     - 51.1
+     - 52.9
+     - 56.6
+     - 53.0
      - 60
-     - .noise estimate, trim bench
-   * - Comparator noise in conversion (uV rms)
-     - 98
-     - 85
-     - 116
-     -
-     - .noise estimate, preamp_noise bench
+     - .noise estimate, trim bench, CI at 02ea189
+   * - Comparator noise in conversion, latch included (uV rms)
+     - 98.6
+     - 85.7
+     - 116.5
+     - 108.8
+     - 
+     - .noise estimate, preamp_noise bench on the repaired latch
    * - Analog core current while converting (uA)
-     - 37.5
-     - 31.9
-     - 45.9
-     -
-     - transistors, CI at df3d938
+     - 38.4
+     - 32.9
+     - 46.7
+     - 33.3
+     - 
+     - transistors, CI at 02ea189
    * - Supply current with controller and buffers (uA)
-     - 42.97
-     -
-     -
+     - 43.96
+     - 
+     - 
+     - 
      - 80 at tt
-     - transistors and the controller's netlist, CI at df3d938
+     - transistors and the controller's netlist, CI at 02ea189
    * - Reference current while converting (uA)
      - 6.94
      - 8.03
-     - 5.96
-     -
-     - transistors, CI at df3d938
+     - 5.97
+     - 8.06
+     - 
+     - transistors, CI at 02ea189
    * - Model against transistor codes at four DC points (LSB)
      - 0
      - 0
      - 0
+     - 0
      - 1
-     - converter bench, CI at df3d938
-   * - Largest device voltage, boot, drivers, trim switches and reset switch (V)
+     - converter bench, CI at 02ea189
+   * - Largest device voltage, every MOS of every cell (V)
      - 1.856
      - 1.837
-     - 1.948
+     - 1.949
+     - 1.805
      - 1.95
-     - transistors, CI at df3d938
+     - transistors, CI at 02ea189
 
-The linearity rows of the specification run at tt with ten mismatch samples
-(CI at df3d938). The ss_cold and ff_hot columns come from ``signoff sim
-signoff/cupcal.toml linearity --corner CORNER --samples 2``, two samples a
-corner. Every calibration there runs on the model, whose words differ from the
-transistors' (doc/design_notes.rst, Real-number model).
+The linearity rows run at the four corners with ten mismatch samples each.
+Every calibration there runs on the model, whose words differ from the
+transistors' (doc/design_notes.rst, Real-number model). The noise seed of the
+linearity bench is the sample number, so a sample's ramp and sine share one
+calibration.
 
 Reference and input
 -------------------
@@ -262,9 +278,9 @@ Each frame the input source moves the whole array from vref to vin, about
 21.6 pF at tt, so the input charge per conversion is about 21.6 pF times
 (1.2 V - vin): 26 pC at 0 V, none at 1.2 V. The charge flows back into the
 source, which sinks 2.79 uA on average at tt over the converter bench's four
-conversions (3.24 uA at ss_cold, 2.37 uA at ff_hot). The reference supplies the
-same precharge and the trial plates, 6.94 uA at tt (8.03 uA at ss_cold,
-5.96 uA at ff_hot), CI at df3d938.
+conversions (3.25 uA at ss_cold, 2.37 uA at ff_hot, 3.26 uA at ss_hot). The
+reference supplies the same precharge and the trial plates, 6.94 uA at tt
+(8.03 uA at ss_cold, 5.97 uA at ff_hot, 8.06 uA at ss_hot), CI at 02ea189.
 
 Recorded runs
 -------------

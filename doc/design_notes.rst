@@ -329,44 +329,69 @@ Whole converter
 The converter bench runs reset, calibration and four DC conversions at code
 centres on transistors, on the extracted DAC, with the controller's RTL in
 d_cosim and kit buffers between it and the core. Figures from the full
-``signoff run signoff/cupcal.toml`` that CI made at commit 23736ed.
+``signoff run signoff/cupcal.toml`` that CI made at commit 02ea189, with the
+repaired latch and the half-step element.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 26 26
+   :widths: 24 19 19 19 19
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+     - ss_hot
    * - codes (ideal 51, 358, 665, 972)
      - 51, 358, 665, 972
      - 51, 358, 665, 972
      - 51, 358, 665, 972
+     - 51, 358, 665, 972
    * - trim words C9 to C5
+     - 59, 60, 60, 60, 60
+     - 60, 58, 57, 56, 56
+     - 66, 66, 66, 66, 66
+     - 65, 60, 58, 57, 56
+   * - model's words C9 to C5
      - 58, 59, 60, 60, 60
-     - 53, 54, 55, 55, 55
-     - 58, 62, 64, 65, 66
+     - 60, 58, 57, 56, 56
+     - 76, 71, 68, 67, 67
+     - 74, 65, 60, 58, 57
    * - idd_analog_ua
-     - 37.46
-     - 31.89
-     - 45.89
+     - 38.39
+     - 32.90
+     - 46.72
+     - 33.25
    * - device_peak_v (limit 1.95)
      - 1.856, xdrv1.xm11 (gd)
      - 1.837, xboot.xm20 (ds)
-     - 1.948, xboot.xm11 (ds)
+     - 1.949, xboot.xm11 (ds)
+     - 1.805, xboot.xm18 (gs)
+   * - latch's worst device
+     - 1.822
+     - 1.737
+     - 1.908
+     - 1.732
    * - plate_min_v (limit -0.3)
      - -0.056
      - -0.094
      - -0.046
+     - -0.042
    * - trimmed_plate_min_v (limit -0.06)
-     - -0.020
-     - -0.027
+     - -0.019
+     - -0.028
      - -0.022
+     - -0.023
    * - cpu_s
-     - 512
-     - 486
-     - 501
+     - 1402 (550 in the controller's netlist)
+     - 957
+     - 923
+     - 905
+
+With the rounding search every word at ff_hot is 66, where the truncating
+search of the first release gave 58, 62, 64, 65 and 66 for C9 to C5: each pass
+stopped below balance, and every capacitor above inherited its sum's shortfall.
+The latch's slow internal edges about doubled the converter's CPU time at the
+corners (442 s at ff_hot before them, run at 92b32e8).
 
 idd_analog_ua is the analog core alone, from vdd, averaged over the four
 conversions. The kit buffers run from a supply of their own and the
@@ -432,48 +457,52 @@ The trim bench measures every net's coupling to the top plate on the extracted
 DAC, the comparator's residual error in each pass by a staircase through the
 five-cycle sequence with cal high, and its noise from .noise (an estimate),
 then runs the controller's own search in Icarus on those numbers with seeded
-noise. Figures from the full signoff run of CI at commit 23736ed, 30 mismatch
-samples a corner.
+noise. Figures from the full signoff run of CI at commit 02ea189, 30 mismatch
+samples a corner, with the half-step element.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 24 14 14 14 14 20
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+     - ss_hot
      - Limit
    * - msb_error_lsb, worst
-     - 0.150
-     - 0.191
-     - 0.217
-     - 0.25 (design target 0.18)
+     - 0.208
+     - 0.161
+     - 0.140
+     - 0.160
+     - 0.25 (design target 0.15)
    * - msb_error_raw_lsb, range
-     - 1.21 to 1.37
-     - 3.42 to 3.58
-     - 0.77 to 0.94
+     - 1.26 to 1.43
+     - 3.47 to 3.64
+     - 0.71 to 0.88
+     - 3.47 to 3.64
      - reported
    * - range_lsb, least
-     - 5.77
-     - 6.85
-     - 5.90
+     - 7.01
+     - 7.64
+     - 5.61
+     - 7.64
      - 3
    * - step_lsb, worst
      - 0.143
      - 0.153
      - 0.133
+     - 0.153
      - 0.25
    * - noise_uv, the noise the search sees
-     - 50.6 to 51.2
-     - 47.7 to 52.8
-     - 56.3 to 56.7
+     - 50.6 to 51.1
+     - 47.9 to 52.9
+     - 56.2 to 56.6
+     - 52.1 to 53.0
      - 60 at 85 C
-   * - cpu_s, a sample
-     - 11.5 to 21.8
-     - 12.8 to 26.7
-     - 17.3 to 24.3
-     - 40 (plan)
+
+The first release read 0.150, 0.191 and 0.217 LSB at tt, ss_cold and ff_hot
+with the truncating search (CI at 23736ed).
 
 A successive approximation on the trim word stops at the largest word whose
 capacitor is still below its sum, so on its own it truncates, and the residual

@@ -35,72 +35,65 @@ clk, rst_n -------------------------> [cupcal_ctrl]  <--------------------------
 ## Results
 
 The figures below come from the full `signoff run signoff/cupcal.toml` that
-`.ci/run` made in a fresh clone at commit df3d938 (1589 s for the whole of CI
-on 8 cores). The whole-converter, frame, settle and trim figures are simulated
-with the DAC extracted from its layout and every other cell from its schematic
-(xschem netlists with junction areas and estimated wire loads). The trim rows
-hold 30 mismatch samples at each corner. Limits are the specification's, and
-the last rows are the project's own.
+`.ci/run` made in a fresh clone at commit 02ea189 (CI_TIME for the whole of CI
+on 8 cores, printed by `.ci/run`). The whole-converter, frame, settle and trim
+figures are simulated with the DAC extracted from its layout and every other
+cell from its schematic (xschem netlists with junction areas and estimated wire
+loads). The trim rows hold 30 mismatch samples and the linearity rows 10 at
+each corner. Limits are the specification's, and the last rows are the
+project's own.
 
-| Row (limit) | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|
-| convert_typical, worst \|code - ideal\| (1 LSB) | 0 | | | met |
-| convert_corners, worst \|code - ideal\| (1 LSB) | 0 | 0 | 0 | met |
-| msb_error after calibration, worst sample (0.25 LSB) | 0.150 | 0.191 | 0.217 | met |
-| msb_error_before_trim, worst sample (reported) | 1.37 | 3.58 | 0.94 | stretch |
-| trim_range, least sample (3 LSB) | 5.77 | 6.85 | 5.90 | met |
-| trim_step, worst sample (0.25 LSB) | 0.143 | 0.153 | 0.133 | met |
-| supply_current, analog core, buffers and controller netlist (80 uA) | 42.97 | | | met |
-| model_agreement, worst \|model - transistor code\| (1 LSB) | 0 | 0 | 0 | met |
-| dnl, model, worst of 10 samples (0.6 LSB) | 0.234 | | | met |
-| inl, model, worst of 10 samples (1 LSB) | 0.199 | | | met |
-| sndr at 99.85 kHz, model, least of 10 samples (58 dB) | 61.34 | | | met |
-| sfdr at 99.85 kHz, model, least of 10 samples (70 dB) | 80.3 | | | stretch, met |
-| logic_bench failures, logic_reset unknown outputs (0, 0) | 0, 0 | | | met |
-| flow_route, slack_slow, slack_fast (0, 0 ns, 0 ns) | 0, 0.665, 0.143 | | | met |
-| track_step, code against the held value (1 LSB) | 0 | 0 | 0 | met |
-| settle_residue at 55 % duty (0.1 LSB) | 0.045 | 0.054 | 0.036 | met |
-| calibration_noise, the noise the search sees, estimate from .noise (60 uV) | 51.2 | 52.8 | 56.7 | met |
-| device_peak (1.95 V) | 1.856 | 1.837 | 1.948 | met |
-| plate_min (-0.3 V) | -0.056 | -0.094 | -0.046 | met |
-| trimmed_plate_min (-0.06 V) | -0.020 | -0.027 | -0.022 | met |
+| Row (limit) | tt | ss_cold | ff_hot | ss_hot | Status |
+|---|---|---|---|---|---|
+| convert_typical, worst \|code - ideal\| (1 LSB) | 0 | | | | met |
+| convert_corners, worst \|code - ideal\| (1 LSB) | 0 | 0 | 0 | 0 | met |
+| msb_error after calibration, worst sample (0.25 LSB) | 0.208 | 0.161 | 0.140 | 0.160 | met |
+| msb_error_before_trim, worst sample (reported) | 1.43 | 3.64 | 0.88 | 3.64 | stretch |
+| trim_range, least sample (3 LSB) | 7.01 | 7.64 | 5.61 | 7.64 | met |
+| trim_step, worst sample (0.25 LSB) | 0.143 | 0.153 | 0.133 | 0.153 | met |
+| supply_current, analog core, buffers and controller netlist (80 uA) | 43.96 | | | | met |
+| model_agreement, worst \|model - transistor code\| (1 LSB) | 0 | 0 | 0 | 0 | met |
+| dnl, model, worst of 10 samples (0.6 LSB) | 0.313 | 0.250 | 0.235 | 0.266 | met |
+| inl, model, worst of 10 samples (1 LSB) | 0.247 | 0.198 | 0.202 | 0.221 | met |
+| sndr at 99.85 kHz, model, least of 10 samples (58 dB) | 61.35 | 61.47 | 61.20 | 61.21 | met |
+| sfdr at 99.85 kHz, model, least of 10 samples (70 dB) | 80.03 | 81.45 | 79.89 | 82.18 | stretch, met |
+| logic_bench failures, logic_reset unknown outputs (0, 0) | 0, 0 | | | | met |
+| flow_route, slack_slow, slack_fast (0, 0 ns, 0 ns) | 0, 0.701, 0.155 | | | | met |
+| track_step, code against the held value (1 LSB) | 0 | 0 | 0 | 0 | met |
+| settle_residue at 55 % duty (0.1 LSB) | 0.045 | 0.054 | 0.036 | 0.096 | met |
+| calibration_noise, the noise the search sees, estimate from .noise (60 uV) | 51.1 | 52.9 | 56.6 | 53.0 | met |
+| device_peak, every MOS of every cell (1.95 V) | 1.856 | 1.837 | 1.949 | 1.805 | met |
+| plate_min (-0.3 V) | -0.056 | -0.094 | -0.046 | -0.042 | met |
+| trimmed_plate_min (-0.06 V) | -0.019 | -0.028 | -0.022 | -0.023 | met |
 
 The converter bench converts 51.5, 358.5, 665.5 and 972.5 LSB after calibration
-and read 51, 358, 665 and 972 at every corner. The analog core draws 37.5 uA at
-tt (31.9 uA at ss_cold, 45.9 uA at ff_hot) averaged over the four conversions.
-At tt the bench adds the kit buffers (0.17 uA) and the controller's
-synthesised netlist over one frame (5.34 uA) into idd_ua, 42.97 uA. The
-converter bench took 627, 431 and 450 CPU seconds at tt, ss_cold and ff_hot
-(the one at tt with the controller's netlist) and the trim bench 10.7 to
-23.7 s a sample in that run, with the machine fully loaded. device_peak at
-ff_hot is within 2 mV of its row: fast inverter outputs overshoot vdd by 40 to
-58 mV there (see doc/design_notes.rst). `signoff run signoff/cdac.toml` holds the drawn DAC to
-zero DRC errors, an LVS match and its trim step, with a planted missing via
-that LVS catches. The planted trim fault, a trim array wired in reverse bit
-order, fails trim_step. Both configurations end SIGNOFF PASS in that run.
-signoff/pending lists what is still open beyond the specification's rows (the
-plan's MSB design target, the latch's internal device voltages and two
-shortcomings of the model), with its reason.
+and read 51, 358, 665 and 972 at every corner. The analog core draws 38.4 uA at
+tt (32.9 uA at ss_cold, 46.7 uA at ff_hot, 33.3 uA at ss_hot) averaged over the
+four conversions; at tt the kit buffers and the controller's synthesised
+netlist over one frame (5.38 uA) bring idd_ua to 43.96 uA. The transistor trim
+words for C9 to C5 are 59, 60, 60, 60, 60 at tt, 60, 58, 57, 56, 56 at
+ss_cold, 66 for all five at ff_hot and 65, 60, 58, 57, 56 at ss_hot; the
+truncating search of the first release gave 58 to 66 at ff_hot, its bias
+building up along the chain. The converter bench took 957, 923 and 905 CPU
+seconds at ss_cold, ff_hot and ss_hot and 1402 at tt with the controller's
+netlist. The worst device of each cell at ff_hot is 1.949 V in boot, 1.945 V in
+the drivers, 1.931 V in the trim switches, 1.920 V in the preamp, 1.917 V in
+halfdrv, 1.908 V in the latch and 0.66 V in the bias cell. device_peak meets
+its row at every corner but misses the plan's design target of 1.91 V at
+ff_hot, and the settle residue at ss_hot misses the target of 0.05 LSB; both
+are listed in signoff/pending. FAULTS
 
-The linearity rows run at tt, where the specification's rows place them, with
-ten mismatch samples; their figures are the model's, on parameters that the
-bench takes from block simulations of the same corner and sample. The planted
-faults (C7's trim array reversed, C3 a unit short, a search without its
-exchanged pass) fail trim_step, dnl and logic_bench. doc/datasheet.rst gathers
-the figures with their conditions.
-
-Recorded runs (make targets, not in CI; results and commits in
-doc/design_notes.rst): the converter at three mismatch seeds with 0.5, 100.5
-and 1023.5 LSB, the saturating MSB trial at ss_cold, 55 % clock duty at
-ss_cold and a power-up with vdd ramping over 20 us all read every code
-exactly; the power-up's trim words equal the DC run's. At the crossing of ff,
-85 C, 1.71 V and low res and cap the converter reads every code and its worst
-device of the row's cells is 1.906 V. The StrongARM's internal nodes, outside
-that row, rise above vdd at each fire and reset (listed in signoff/pending). A
-99.9 kHz full-scale sine over 64 conversions on transistors at tt reads within
-1 LSB of the model (make converter-sine), and the model keeps its linearity
-from -20 to 85 C on the words of a calibration at 27 C (make
-model-temperature).
+`signoff run signoff/cdac.toml` holds the drawn DAC to zero DRC errors, an LVS
+match, its trim step and the half-step element's ratio (0.500 to 0.501 of a
+trim unit at the four corners). Its planted faults are a missing via, which LVS
+catches, and C7's trim array wired in reverse bit order, which fails trim_step.
+The linearity rows' figures are the model's, on parameters that the bench takes
+from block simulations of the same corner and sample. The model's calibration
+words still differ from the transistors' by up to 10 steps at C9, and its
+sampling has no lag; signoff/pending lists these with the other open items.
+The recorded runs in doc/design_notes.rst (mismatch seeds, crossings, duty,
+power-up, sine) were made on the first release's cells and were not repeated
+for this revision.
 
 ## Commands
 
