@@ -391,7 +391,7 @@ With the rounding search every word at ff_hot is 66, where the truncating
 search of the first release gave 58, 62, 64, 65 and 66 for C9 to C5: each pass
 stopped below balance, and every capacitor above inherited its sum's shortfall.
 The latch's slow internal edges about doubled the converter's CPU time at the
-corners (442 s at ff_hot before them, run at 92b32e8).
+corners (442 s at ff_hot in the same bench before the latch repair, with every cell's nodes saved).
 
 idd_analog_ua is the analog core alone, from vdd, averaged over the four
 conversions. The kit buffers run from a supply of their own and the
@@ -1028,6 +1028,15 @@ Design failures
      - The netlist's testbench declares the controller's signals by name and
        lacked dh.
      - dh is declared there.
+   * - In the fresh-clone CI run at 02ea189 the planted C3 short was not
+       judged: its linearity run at ss_cold sample 3 stopped.
+     - Under the fault the C5 staircase is centred on the shifted balance, and
+       one decision at the trip went against its neighbour ([1 x 8, 0, 1,
+       0 x 10], 0.158 LSB a step). The trip reader rejects any record without
+       a single trip, as it must. Such a flip was not seen in the clean runs
+       and is new with the repaired latch; its cause was not examined.
+     - Open (signoff/pending). The pass errors found by bisection replace the
+       staircase.
    * - ngspice took over 9 minutes to read the controller's netlist, and
        290 CPU s for the operating point with both nodes of every latch set.
      - Without ngbehavior=hsa ngspice parses the kit's cell netlists slowly.

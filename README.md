@@ -35,8 +35,8 @@ clk, rst_n -------------------------> [cupcal_ctrl]  <--------------------------
 ## Results
 
 The figures below come from the full `signoff run signoff/cupcal.toml` that
-`.ci/run` made in a fresh clone at commit 02ea189 (CI_TIME for the whole of CI
-on 8 cores, printed by `.ci/run`). The whole-converter, frame, settle and trim
+`.ci/run` made in a fresh clone at commit 02ea189 (about 63 minutes for the
+whole of CI on 8 cores). The whole-converter, frame, settle and trim
 figures are simulated with the DAC extracted from its layout and every other
 cell from its schematic (xschem netlists with junction areas and estimated wire
 loads). The trim rows hold 30 mismatch samples and the linearity rows 10 at
@@ -81,7 +81,12 @@ the drivers, 1.931 V in the trim switches, 1.920 V in the preamp, 1.917 V in
 halfdrv, 1.908 V in the latch and 0.66 V in the bias cell. device_peak meets
 its row at every corner but misses the plan's design target of 1.91 V at
 ff_hot, and the settle residue at ss_hot misses the target of 0.05 LSB; both
-are listed in signoff/pending. FAULTS
+are listed in signoff/pending. The planted C3 short was not judged in that
+run: in one of its 40 linearity runs the comparator staircase read a decision
+against its neighbour at the trip and the bench stopped, so `signoff run
+signoff/cupcal.toml` ended SIGNOFF FAIL there; the item is now listed in
+signoff/pending, which makes the verdict SIGNOFF OPEN, not a sign-off. The
+skipped-pass controller fault was caught.
 
 `signoff run signoff/cdac.toml` holds the drawn DAC to zero DRC errors, an LVS
 match, its trim step and the half-step element's ratio (0.500 to 0.501 of a
