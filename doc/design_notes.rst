@@ -23,7 +23,15 @@ Cells
      - 3.1 x 3.1 um cap_mim_m3_1 units (21.1 fF drawn) and 1.0 x 1.0 um trim
        units (2.65 fF drawn). C0 to C4 and the dummy are 1 to 16 units, C5 to
        C9 are 24, 56, 120, 248 and 504 units, each with a 7-bit trim array of
-       1 to 64 trim units. Drawn by ``layout/cdac.tcl`` (see Drawn DAC below).
+       1 to 64 trim units. The half-step element is two trim units in series
+       from the top plate through bm to bh. Drawn by ``layout/cdac.tcl`` (see
+       Drawn DAC below).
+   * - halfdrv
+     - Drives bh from vref and holds bm at vss through a minimum nfet while dh
+       is low. The input inverter's output dh_b ramps into a 6 x 6 um MIM
+       (76 fF), and bh's pull-down is a low-threshold 0.84/0.15 nfet, so when
+       dh rises bh stays at vss until the bm switch is off, and no charge
+       leaves bm. The pull-up is a 0.42/1 pfet_01v8_lvt from vref.
    * - trimsw
      - Low-threshold transmission gate (nfet_01v8_lvt 0.84/0.15, pfet_01v8_lvt
        1.26/0.35 with its n-well on vdd) to the bit plate, an nfet to vss
@@ -56,9 +64,15 @@ Cells
        60 uA, two 30/2 PMOS feeds return 30 uA to each drain, and 30 x 30 um
        MIMs (1.82 pF) band-limit each drain (calibration gain 23 at ff_hot).
    * - latch
-     - StrongARM with a 16/1 input pair, 8/1 cross-coupled NMOS and 1/0.5
-       cross-coupled PMOS, two small inverters on each regeneration node, then
-       a NAND set-reset latch.
+     - StrongARM with a 32/0.5 input pair (16 um2 of gate for offset), 16/0.5
+       cross-coupled NMOS, 1/0.5 cross-coupled PMOS and a weak 1/0.5 tail
+       switch. Its own clock driver filters clk_cmp (10 kohm high-po into
+       9 fF), releases the minimum precharge devices over about 1.5 ns and
+       then brings the tail on over about 1 ns. Equalisers (1/0.15 across
+       the regeneration nodes, 0.42/0.15 across the drains) and 20 fF on each
+       node take the release and channel charge. Each regeneration node
+       drives one inverter, and the set-reset latch is two single pull-downs
+       against a weak keeper, with no stacked node.
    * - bias
      - 560 um res_high_po_0p35 (about 560 kohm) into a 2/2 diode-connected
        NMOS, 2.0 uA at tt.
@@ -101,7 +115,10 @@ calibration comparison then takes five cycles: rst falls at r0, az at f1, the
 DAC switches from configuration A to B at f2, clk_cmp fires at r4, and f4 ends
 the comparison with rst and az high and the next configuration A. cal is high
 from reset until calibration ends, which takes 366 cycles (114.4 us at
-3.2 MHz). Calibration ends as a frame ends, with every plate on vref.
+3.2 MHz). Calibration ends as a frame ends, with every plate on vref. dh
+follows dd in every calibration comparison, so the half-step element moves
+with the lower group, and stays low from reset, in the hold cycles and in
+conversion.
 
 Block bench results
 -------------------
@@ -218,6 +235,85 @@ except cdac_check and settle, which use the extracted DAC.
      - 0.036
      - 0.1
 
+The latch and half-step figures below come from the revision that repaired
+the latch and added the half-step element, each bench run once a corner on
+its own branch before the merge (``signoff sim signoff/cupcal.toml BENCH
+--corner CORNER``, schematic, DAC extracted where the bench has one). The table
+above is from the first release and was not rerun for the other cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 16 16
+
+   * - Figure (bench)
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+   * - latch_device_peak_v, trap / gear (latch_stress)
+     - 1.821 / 1.817
+     - 1.729 / 1.734
+     - 1.906 / 1.906
+     - 1.733 / 1.732
+   * - resolve_ns (latch_resolve)
+     - 7.75
+     - 10.35
+     - 6.12
+     - 11.34
+   * - decision_errors (comparator_conversion)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - offset_lsb (comparator_offset)
+     - 0.014
+     - -0.083
+     - 0.053
+     - -0.053
+   * - latch_uv, latch noise over the preamp gain (preamp_noise, estimate)
+     - 14.4
+     - 12.3
+     - 17.9
+     - 21.3
+   * - noise_uv with the latch (preamp_noise, estimate)
+     - 98.6
+     - 85.7
+     - 116.5
+     - 108.8
+   * - half_step_ratio, extracted (cdac_check)
+     - 0.5005
+     - 0.5000
+     - 0.5014
+     - 0.5000
+   * - trim_step_lsb, largest word step (cdac_check)
+     - 0.1397
+     - 0.1496
+     - 0.1304
+     - 0.1496
+   * - half-step in circuit, rise and fall (halfdrv_step)
+     - 0.444
+     - 0.451
+     - 0.436
+     - 0.452
+   * - halfdrv device peak, bm lowest (halfdrv_step)
+     - 1.840, -0.039
+     - 1.810, -0.036
+     - 1.917, -0.042
+     - 1.756, -0.035
+
+At ff, 1.89 V, -20 C latch_stress reads 1.918 V with trapezoidal and 1.908 V
+with gear integration. With the kit's time-dependent channel charge
+(trnqsmod = 1) the latch's worst device at ff_hot is 1.908 V in a scratch
+deck. The comparator offset at 10 mismatch seeds at tt has a mean of
+0.029 LSB and a sigma of 0.089 LSB, 0.27 LSB at 3 sigma against the plan's 0.5,
+about as before the change (0.265). The latch draws about 1 uA more, from its
+node capacitors and the overlap of its slow internal edges. Its noise at the
+start of a fire is taken from .noise of the input pair with the tail on and the
+drains held, weighted by a 0.8 ns integration window and divided by the preamp
+gain (an estimate, since the latch is a clocked circuit); it adds 1 to 2 % to
+the conversion noise in quadrature. halfdrv's 1.917 V at ff_hot is the kit
+buffer's output on dh overshooting vdd, which gear gives too.
+
 The preamp benches were run after the feed hold change, the others before it;
 that change touches only calibration-mode devices. droop_uv is the top plate's
 change over the bench's hold; a negative figure is a rise of a few microvolts.
@@ -233,44 +329,69 @@ Whole converter
 The converter bench runs reset, calibration and four DC conversions at code
 centres on transistors, on the extracted DAC, with the controller's RTL in
 d_cosim and kit buffers between it and the core. Figures from the full
-``signoff run signoff/cupcal.toml`` that CI made at commit 23736ed.
+``signoff run signoff/cupcal.toml`` that CI made at commit 02ea189, with the
+repaired latch and the half-step element.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 26 26
+   :widths: 24 19 19 19 19
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+     - ss_hot
    * - codes (ideal 51, 358, 665, 972)
      - 51, 358, 665, 972
      - 51, 358, 665, 972
      - 51, 358, 665, 972
+     - 51, 358, 665, 972
    * - trim words C9 to C5
+     - 59, 60, 60, 60, 60
+     - 60, 58, 57, 56, 56
+     - 66, 66, 66, 66, 66
+     - 65, 60, 58, 57, 56
+   * - model's words C9 to C5
      - 58, 59, 60, 60, 60
-     - 53, 54, 55, 55, 55
-     - 58, 62, 64, 65, 66
+     - 60, 58, 57, 56, 56
+     - 76, 71, 68, 67, 67
+     - 74, 65, 60, 58, 57
    * - idd_analog_ua
-     - 37.46
-     - 31.89
-     - 45.89
+     - 38.39
+     - 32.90
+     - 46.72
+     - 33.25
    * - device_peak_v (limit 1.95)
      - 1.856, xdrv1.xm11 (gd)
      - 1.837, xboot.xm20 (ds)
-     - 1.948, xboot.xm11 (ds)
+     - 1.949, xboot.xm11 (ds)
+     - 1.805, xboot.xm18 (gs)
+   * - latch's worst device
+     - 1.822
+     - 1.737
+     - 1.908
+     - 1.732
    * - plate_min_v (limit -0.3)
      - -0.056
      - -0.094
      - -0.046
+     - -0.042
    * - trimmed_plate_min_v (limit -0.06)
-     - -0.020
-     - -0.027
+     - -0.019
+     - -0.028
      - -0.022
+     - -0.023
    * - cpu_s
-     - 512
-     - 486
-     - 501
+     - 1402 (550 in the controller's netlist)
+     - 957
+     - 923
+     - 905
+
+With the rounding search every word at ff_hot is 66, where the truncating
+search of the first release gave 58, 62, 64, 65 and 66 for C9 to C5: each pass
+stopped below balance, and every capacitor above inherited its sum's shortfall.
+The latch's slow internal edges about doubled the converter's CPU time at the
+corners (442 s at ff_hot in the same bench before the latch repair, with every cell's nodes saved).
 
 idd_analog_ua is the analog core alone, from vdd, averaged over the four
 conversions. The kit buffers run from a supply of their own and the
@@ -336,61 +457,81 @@ The trim bench measures every net's coupling to the top plate on the extracted
 DAC, the comparator's residual error in each pass by a staircase through the
 five-cycle sequence with cal high, and its noise from .noise (an estimate),
 then runs the controller's own search in Icarus on those numbers with seeded
-noise. Figures from the full signoff run of CI at commit 23736ed, 30 mismatch
-samples a corner.
+noise. Figures from the full signoff run of CI at commit 02ea189, 30 mismatch
+samples a corner, with the half-step element.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 24 14 14 14 14 20
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+     - ss_hot
      - Limit
    * - msb_error_lsb, worst
-     - 0.150
-     - 0.191
-     - 0.217
-     - 0.25 (design target 0.18)
+     - 0.208
+     - 0.161
+     - 0.140
+     - 0.160
+     - 0.25 (design target 0.15)
    * - msb_error_raw_lsb, range
-     - 1.21 to 1.37
-     - 3.42 to 3.58
-     - 0.77 to 0.94
+     - 1.26 to 1.43
+     - 3.47 to 3.64
+     - 0.71 to 0.88
+     - 3.47 to 3.64
      - reported
    * - range_lsb, least
-     - 5.77
-     - 6.85
-     - 5.90
+     - 7.01
+     - 7.64
+     - 5.61
+     - 7.64
      - 3
    * - step_lsb, worst
      - 0.143
      - 0.153
      - 0.133
+     - 0.153
      - 0.25
    * - noise_uv, the noise the search sees
-     - 50.6 to 51.2
-     - 47.7 to 52.8
-     - 56.3 to 56.7
+     - 50.6 to 51.1
+     - 47.9 to 52.9
+     - 56.2 to 56.6
+     - 52.1 to 53.0
      - 60 at 85 C
-   * - cpu_s, a sample
-     - 11.5 to 21.8
-     - 12.8 to 26.7
-     - 17.3 to 24.3
-     - 40 (plan)
 
-The plan's design target for the MSB residual, 0.18 LSB, assumes half a step
-of rounding plus noise. A successive approximation on the trim word stops at
-the largest word whose capacitor is still below its sum, so without noise or
-offset both passes give that same word and the stored mean keeps it: the
-residual reaches a whole step (0.12 to 0.14 LSB), not half. The search in
-Icarus was run again on the couplings of six ff_hot samples (trim bench at the
-start of this revision, 20 noise seeds each): with noise and pass errors set to
-zero the residual reached 0.115 LSB, with the measured pass errors and no noise
-0.105 LSB, and with both 0.207 LSB. Rounding to the nearest word needs half a
-step of deliberate difference between the two passes, which the array has no
-element for, or more passes, which lengthen calibration; neither is built, and
-the target stays listed in signoff/pending.
+The first release read 0.150, 0.191 and 0.217 LSB at tt, ss_cold and ff_hot
+with the truncating search (CI at 23736ed).
+
+A successive approximation on the trim word stops at the largest word whose
+capacitor is still below its sum, so on its own it truncates, and the residual
+of the first release reached a whole step (0.12 to 0.15 LSB) before noise,
+0.217 LSB worst at ff_hot. The half-step element makes the search round. It is
+switched with the lower group in every calibration comparison, so each pass
+stops at the largest word whose capacitor is below its sum plus half a step,
+the word nearest balance. Its coupling with bm floating is 0.500 to 0.501 of
+the mean trim unit on the extracted DAC at the four corners (cdac_check). In
+circuit it delivers 0.436 to 0.452 of a trim step (halfdrv_step), because the
+bm switch adds its junction and its channel charge to bm, so the threshold
+sits about 0.06 step below the middle, about 0.008 LSB.
+
+With a pass error the two passes can stop on either side of a word, and their
+mean then sits up to half a step plus that error from balance. A truncating and
+a rounding mean differ only in how such a tie breaks, so with the element they
+are equally good (controller bench sweep, worst -0.55 and -0.80 steps against
++0.55 and +0.80 at 1.5 LSB of error) and the planted truncating mean is no
+longer caught (a listed miss in signoff/pending). Without a pass error the
+stored word is within half a step of balance over the whole sweep.
+
+The worst sample at tt, sample 16 (0.207 LSB, trim bench at commit 7d86bfa with the
+element wired), has pass errors of +0.118 and +0.040 LSB from the C5
+staircase. The search in Icarus on that sample's own parameters gives
+0.099 LSB with noise off, and 0.068 LSB with noise on or off when both pass
+errors are set to their mean. The half difference of the two, 0.039 LSB, is a
+quarter of the staircase's 0.158 LSB grid, so this figure is bounded by how
+finely the pass errors are measured, which the bisection of the model's
+parameters refines.
 
 The ways to average the comparator noise in calibration differ in cost:
 
@@ -829,7 +970,73 @@ Design failures
        and takes half its channel charge from the regeneration node, which
        the 0.5 um precharge device lets rise to 2.30 V with either partition;
        a precharge device 4 um wide lowers that only to 2.08 V.
-     - Open (signoff/pending). The latch is not part of the device_peak row.
+     - Mended in the next revision of the latch (rows below); the latch is
+       part of the device_peak row.
+   * - The StrongARM's regeneration nodes rose to 2.32 V at every reset and
+       its drain nodes to 2.60 V at every fire at ff_hot (latch_stress on the
+       first-release latch: 2.19 V at tt, 2.32 V at ff_hot, 2.35 V at ff, 1.89 V,
+       -20 C).
+     - At reset the conducting cross-coupled NMOS lifted its own gate through
+       the small precharge devices. At the fire the 16/1 pair's long channel
+       filled from the drains as a kit buffer pulled the tail down in 40 ps;
+       a slow tail alone still left the drains at 2.25 to 2.4 V.
+     - The latch's own clock driver releases the precharge over about 1.5 ns
+       and brings the tail on over about 1 ns through a weak 1/0.5 switch. The
+       pair is 32/0.5 and the cross NMOS 16/0.5 at the same gate areas, with
+       equalisers and 20 fF on each node: 1.906 V at ff_hot and 1.918 V at
+       ff, 1.89 V, -20 C (latch_stress, trap).
+   * - Holding the precharge on while the tail turned on kept the drains at
+       1.91 V, but the latch offset rose to 2.0 to 3.5 mV.
+     - The slowly released precharge devices acted as mismatched loads.
+     - The precharge is released first and the tail follows.
+   * - Long-channel inverters in the first clock driver pushed their outputs
+       0.1 to 0.57 V past the rails, and the kit buffer's output rang to
+       2.00 V with trapezoidal integration.
+     - A fast edge into a long-channel gate couples through its gate-drain
+       capacitance, as in boot and the drivers before.
+     - Minimum inverters with kit resistors and MIM capacitors set the slow
+       edges, and clk_cmp reaches only a 10 kohm, 9 fF filter.
+   * - The NAND set-reset latch's stack nodes undershot to -0.22 V at every
+       fire (2.10 V on their upper devices).
+     - The kit buffers' 40 ps edges drove the stacked nodes below vss.
+     - Single pull-downs against a weak keeper, with no stacked node, and
+       0.3 um buffer inverters with small loads.
+   * - A 48/0.33 input pair took the settle residue at ss_hot to 0.102 LSB.
+     - Its larger gate loaded the preamp's outputs.
+     - The pair is 32/0.5: settle 0.096 LSB at ss_hot.
+   * - The half-step element first read 0.530 to 0.550 of a trim unit.
+     - Its two units sat in adjacent rows, and the top and bh plates coupled
+       0.2 fF directly.
+     - The row between them is left empty: 0.500 to 0.501.
+   * - The first halfdrv delivered 0.417 of a trim step at tt and kicked bh
+       to -0.27 V and bm to -0.14 V.
+     - A fast dh_b edge and a standard-threshold pull-down. With dh_b slowed
+       alone, the pull-up started raising bh while the bm switch still held
+       bm, losing about 0.1 V of swing.
+     - dh_b ramps into a 76 fF MIM, bh's pull-down is low-threshold so it
+       holds bh until the bm switch is off, and the pull-up is 1 um long:
+       0.436 to 0.452 at the four corners, bm no lower than -0.042 V.
+   * - The reversed C7 trim array, moved to cdac_check, could not fail
+       trim_step.
+     - trim_step_lsb was the mean of all 635 trim units, which reversing one
+       array's bits leaves unchanged.
+     - trim_step_lsb is the largest change between adjacent trim words, as in
+       the trim bench, and the mean unit is printed as trim_unit_lsb. Under
+       the fault it reads 15.2 to 17.9 LSB.
+   * - The converter at tt stopped in the controller's netlist with an Icarus
+       error once the controller had dh.
+     - The netlist's testbench declares the controller's signals by name and
+       lacked dh.
+     - dh is declared there.
+   * - In the fresh-clone CI run at 02ea189 the planted C3 short was not
+       judged: its linearity run at ss_cold sample 3 stopped.
+     - Under the fault the C5 staircase is centred on the shifted balance, and
+       one decision at the trip went against its neighbour ([1 x 8, 0, 1,
+       0 x 10], 0.158 LSB a step). The trip reader rejects any record without
+       a single trip, as it must. Such a flip was not seen in the clean runs
+       and is new with the repaired latch; its cause was not examined.
+     - Open (signoff/pending). The pass errors found by bisection replace the
+       staircase.
    * - ngspice took over 9 minutes to read the controller's netlist, and
        290 CPU s for the operating point with both nodes of every latch set.
      - Without ngbehavior=hsa ngspice parses the kit's cell netlists slowly.
