@@ -1030,13 +1030,16 @@ Design failures
      - dh is declared there.
    * - In the fresh-clone CI run at 02ea189 the planted C3 short was not
        judged: its linearity run at ss_cold sample 3 stopped.
-     - Under the fault the C5 staircase is centred on the shifted balance, and
-       one decision at the trip went against its neighbour ([1 x 8, 0, 1,
-       0 x 10], 0.158 LSB a step). The trip reader rejects any record without
-       a single trip, as it must. Such a flip was not seen in the clean runs
-       and is new with the repaired latch; its cause was not examined.
-     - Open (signoff/pending). The pass errors found by bisection replace the
-       staircase.
+     - Under the fault the conversion staircase read one decision against
+       its neighbour at the trip ([1 x 8, 0, 1, 0 x 10], 0.158 LSB a step).
+       The same deck run again with the preamp outputs and the latch nodes
+       saved gave the same decisions: the preamp outputs at the fire were
+       monotonic in 2.1 mV steps, and the latch decided -3.2 mV as positive
+       and -1.1 mV as negative. The deck ran at ngspice's default reltol of
+       1e-3, about 1 mV on nodes near 1 V, so the latch's regeneration from a
+       few millivolts was decided by the solver's tolerance.
+     - The staircase decks run at reltol 1e-4: a single trip between the same
+       two steps, the same at 1e-5; 24 against 18 CPU s for that deck.
    * - ngspice took over 9 minutes to read the controller's netlist, and
        290 CPU s for the operating point with both nodes of every latch set.
      - Without ngbehavior=hsa ngspice parses the kit's cell netlists slowly.

@@ -12,7 +12,8 @@ boot, plate and top nodes saved. R21 to R33 came from reading the first release
 as a release review: netlists and waveforms at every corner, a latch-only deck
 with the kit's time-dependent channel charge, the model's benches rerun from
 CI's parameters and transistor runs at inputs and temperatures other than the
-benches' own. They were worked through in the same way. Numbers are estimates from that check, to be confirmed
+benches' own. R34 came from a fault run that stopped in CI. They were worked
+through in the same way. Numbers are estimates from that check, to be confirmed
 by the runs named. Where the covering test is not built yet, the table names
 the part of the work that brings it, and signoff/pending holds the item.
 
@@ -350,6 +351,17 @@ the part of the work that brings it, and signoff/pending holds the item.
        change at f15.
      - Part of the tracking mode, not built (signoff/pending,
        background_tracking).
+   * - R34
+     - The comparator staircases ran at ngspice's default reltol of 1e-3, at
+       which the latch decided a few millivolts of preamp output by the
+       solver's tolerance (one decision against its sign under the planted
+       C3 short, ss_cold sample 3).
+     - serious
+     - The staircase decks run at reltol 1e-4, which gives the same trips as
+       1e-5.
+     - The planted C3 short judged in every linearity run at four corners
+       (signoff/cupcal.toml, fault c3_short); the deck's decisions at 1e-3,
+       1e-4 and 1e-5 in the design notes.
 
 Cases worked through without a fault: the top plate stays between 0.62 and
 1.78 V and the reset PMOS stays off at 1.78 V; the 64 mV forward bias at

@@ -119,6 +119,10 @@ def deck(settings, runs, mode="calibration"):
         "xpre top vref rst az cal outp outn ibias vdd 0 preamp",
         "xlatch outn outp clk_cmp cmp vdd 0 latch",
         "itop 0 top dc 0 ac 0",
+        # at the default 1e-3 the latch decided a preamp output of -3.2 mV as
+        # positive and one of -1.1 mV as negative (ss_cold, seed 3, C3 short);
+        # 1e-5 gives the same trips as 1e-4
+        ".options reltol=1e-4",
         "",
         "* controls through kit buffers",
     ]
