@@ -59,9 +59,16 @@ BLOCK_BENCHES := core_ramp preamp_gain preamp_recovery comparator_conversion com
 
 .PHONY: blocks core-ramp preamp-noise latch-stress
 
-blocks: netlists preamp-noise
-	@for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold; do \
-		signoff sim signoff/cupcal.toml $$bench --corner $$corner || exit 1; done; done
+BLOCK_CORNERS := tt ss_cold ff_hot ss_hot
+
+# four runs at a time; failures are listed, not fatal
+blocks: netlists layout
+	@mkdir -p $(BUILD)/records/blocks
+	@for bench in $(BLOCK_BENCHES) preamp_noise; do for corner in $(BLOCK_CORNERS); do \
+		echo $$bench $$corner; done; done | xargs -P 4 -n 2 sh -c \
+		'signoff sim signoff/cupcal.toml $$0 --corner $$1 --out $(BUILD)/records/blocks/$$0.$$1 \
+			> $(BUILD)/records/blocks/$$0.$$1.log 2>&1 || echo "failed: $$0 at $$1"'
+	@cd $(BUILD)/records/blocks && grep -H " = " *.log
 
 core-ramp: netlists
 	for corner in tt ss_cold; do signoff sim signoff/cupcal.toml core_ramp --corner $$corner; done

@@ -11,11 +11,6 @@ SETTLE_STEP_LSB = 256.0
 TRIM_NETS = [f"t{bit}_{element}" for bit in range(5, 10) for element in range(7)]
 
 
-def conversion_runs(vref, centre=0.0):
-    return [("warmup", 0.0)] * trim.WARMUP + [("first", (centre + delta) * vref)
-                                               for delta in trim.staircase()]
-
-
 def run_deck(text, folder, name):
     path = os.path.join(folder, f"model_{name}.cir")
     with open(path, "w") as handle:
@@ -64,21 +59,31 @@ def write(values, path):
             handle.write(f"{name} {value:.9e}\n")
 
 
+def two_stage(settings, folder, texts, name, centres, mode):
+    """Comparator errors from a coarse staircase and a fine one across its trips."""
+    vref, vdd = settings["vref"], settings["vdd"]
+    runs = trim.comparisons(vref, centres)
+    texts[name] = run_deck(trim.deck(settings, runs, mode), folder, name)
+    couplings, decisions, measured = trim.parse(texts[name] + texts["noise"], len(runs))
+    trips = {kind: trim.trip_level(couplings, runs, decisions, kind, vdd, vref) for kind in centres}
+
+    fine = trim.fine_comparisons(vref, trips)
+    texts[name + "_fine"] = run_deck(trim.deck(settings, fine, mode), folder, name + "_fine")
+    _, decisions, _ = trim.parse(texts[name + "_fine"] + texts["noise"], len(fine))
+    offsets = {kind: trim.pass_offset(couplings, fine, decisions, kind, vdd, vref)
+               for kind in centres}
+    return couplings, measured, offsets
+
+
 def staircases(settings, folder, texts, centre, conversion):
     """Couplings, preamp figures and the comparator's errors from the staircase decks."""
-    vref, vdd = settings["vref"], settings["vdd"]
-    runs = trim.comparisons(vref, centre)
-    texts["trim"] = run_deck(trim.deck(settings, runs), folder, "trim")
-    couplings, decisions, measured = trim.parse(texts["trim"] + texts["noise"], len(runs))
-    offsets = {"first": trim.pass_offset(couplings, runs, decisions, "first", vdd, vref),
-               "second": trim.pass_offset(couplings, runs, decisions, "second", vdd, vref),
-               "conversion": 0.0}
+    couplings, measured, offsets = two_stage(settings, folder, texts, "trim",
+                                             dict.fromkeys(trim.PASSES, centre), "calibration")
+    offsets["conversion"] = 0.0
     if conversion:
-        stepped_runs = conversion_runs(vref, centre)
-        texts["conversion"] = run_deck(trim.deck(settings, stepped_runs, "conversion"), folder,
-                                       "conversion")
-        _, stepped, _ = trim.parse(texts["conversion"] + texts["noise"], len(stepped_runs))
-        offsets["conversion"] = trim.pass_offset(couplings, stepped_runs, stepped, "first", vdd, vref)
+        _, _, stepped = two_stage(settings, folder, texts, "conversion", {"first": centre},
+                                  "conversion")
+        offsets["conversion"] = stepped["first"]
     return couplings, measured, offsets
 
 
@@ -95,7 +100,8 @@ def extract(settings, folder, conversion=True, settle=True):
     try:
         couplings, measured, offsets = staircases(settings, folder, texts, 0.0, conversion)
     except ValueError:
-        couplings, _, _ = trim.parse(texts["trim"] + texts["noise"], len(trim.comparisons(vref)))
+        couplings, _, _ = trim.parse(texts["trim"] + texts["noise"],
+                                     len(trim.comparisons(vref, dict.fromkeys(trim.PASSES, 0.0))))
         couplings, measured, offsets = staircases(settings, folder, texts, trim.balance(couplings),
                                                   conversion)
     kelvin = settings["temp"] + 273.15

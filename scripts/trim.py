@@ -13,7 +13,8 @@ import spice
 PERIOD_NS = 312.5
 COMPARISON_NS = 5 * PERIOD_NS
 WARMUP = 1
-STEPS = 20
+COARSE_STEPS = 10
+FINE_STEPS = 10
 SPAN_LSB = 1.5
 BOLTZMANN = 1.380649e-23
 
@@ -27,26 +28,35 @@ TRIMS = [f"t{bit}_{element}" for bit in range(9, 4, -1) for element in range(6, 
 COUPLED = BITS + [HALF] + TRIMS
 LOWER = ["b4", "b3", "b2", "b1", "b0", "bd"]
 UPPER_OF_C5 = ["b5", "t5_6"]
+PASSES = ("first", "second")
 
 
-def staircase():
+def coarse_step_lsb():
+    return 2 * SPAN_LSB / (COARSE_STEPS - 1)
+
+
+def staircase(span_lsb=SPAN_LSB, steps=COARSE_STEPS):
     """Lower-group overdrive for each comparison, as a fraction of vref."""
-    return [(-SPAN_LSB + 2 * SPAN_LSB * index / (STEPS - 1)) / 32 for index in range(STEPS)]
+    return [(-span_lsb + 2 * span_lsb * index / (steps - 1)) / 32 for index in range(steps)]
 
 
-def comparisons(vref, centre=0.0):
-    """Plate levels in phases a and b: warm-up, then each pass over the staircase.
+def comparisons(vref, centres, span_lsb=SPAN_LSB, steps=COARSE_STEPS):
+    """Plate levels in phases a and b: warm-up, then each pass over its staircase.
 
-    centre, a fraction of vref, moves the staircase onto the lower group's
-    level at which c5 balances it, so that the span covers the comparator's
-    error alone, whatever the array's own imbalance.
+    centres, a fraction of vref for each pass, moves its staircase onto the
+    lower group's level at which c5 balances it, or onto the trip that a
+    coarser staircase found.
     """
     runs = [("warmup", 0.0)] * WARMUP
-    for delta in staircase():
-        runs.append(("first", (centre + delta) * vref))
-    for delta in staircase():
-        runs.append(("second", (centre + delta) * vref))
+    for kind in PASSES:
+        if kind in centres:
+            runs += [(kind, (centres[kind] + delta) * vref) for delta in staircase(span_lsb, steps)]
     return runs
+
+
+def fine_comparisons(vref, trips):
+    """A fine staircase for each pass across one coarse step either side of its trip."""
+    return comparisons(vref, trips, coarse_step_lsb(), FINE_STEPS)
 
 
 def balance(couplings):
@@ -257,6 +267,13 @@ def pass_offset(couplings, runs, decisions, kind, vdd, vref):
     steps = [step for step, _ in pairs]
     levels = [1 if decision > vdd / 2 else 0 for _, decision in pairs]
     return measure.trip_offset(steps, levels)
+
+
+def trip_level(couplings, runs, decisions, kind, vdd, vref):
+    """Lower-group overdrive, as a fraction of vref, at which the pass trips."""
+    trip = -pass_offset(couplings, runs, decisions, kind, vdd, vref)
+    at_zero = true_step(couplings, kind, 0.0, vref)
+    return (trip - at_zero) / (true_step(couplings, kind, vref, vref) - at_zero)
 
 
 def run_model(settings, folder, params_path, mode, extra=()):

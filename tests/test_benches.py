@@ -30,22 +30,74 @@ def test_true_step_sign_in_each_pass():
     assert trim.true_step(couplings(), "second", 0.1, VREF) == pytest.approx(-0.003)
 
 
+def decide(values, runs, error):
+    return [1.8 if trim.true_step(values, kind, delta, VREF) + error < 0 else 0.0
+            for kind, delta in runs]
+
+
+BOTH = dict.fromkeys(trim.PASSES, 0.0)
+
+
 def test_pass_offset_finds_a_known_error():
     values = couplings()
-    runs = trim.comparisons(VREF)
+    runs = trim.comparisons(VREF, BOTH)
     error = 0.4e-3
-    decisions = [1.8 if trim.true_step(values, kind, delta, VREF) + error < 0 else 0.0
-                 for kind, delta in runs]
-    lsb_step = 2 * trim.SPAN_LSB / (trim.STEPS - 1) * VREF / 32 * 0.03
-    for kind in ("first", "second"):
-        found = trim.pass_offset(values, runs, decisions, kind, 1.8, VREF)
+    lsb_step = trim.coarse_step_lsb() * VREF / 32 * 0.03
+    for kind in trim.PASSES:
+        found = trim.pass_offset(values, runs, decide(values, runs, error), kind, 1.8, VREF)
         assert found == pytest.approx(error, abs=lsb_step)
 
 
 def test_pass_offset_rejects_a_stuck_comparator():
-    runs = trim.comparisons(VREF)
+    runs = trim.comparisons(VREF, BOTH)
     with pytest.raises(ValueError):
         trim.pass_offset(couplings(), runs, [0.0] * len(runs), "first", 1.8, VREF)
+
+
+def test_staircase_spans_and_steps():
+    coarse = trim.staircase()
+    assert len(coarse) == trim.COARSE_STEPS
+    assert coarse[0] * 32 == pytest.approx(-trim.SPAN_LSB)
+    assert coarse[-1] * 32 == pytest.approx(trim.SPAN_LSB)
+    assert trim.coarse_step_lsb() == pytest.approx(1 / 3)
+    fine = trim.fine_comparisons(VREF, {"first": 0.01})
+    assert [kind for kind, _ in fine] == ["warmup"] + ["first"] * trim.FINE_STEPS
+    levels = [delta / VREF for _, delta in fine[1:]]
+    assert levels[0] == pytest.approx(0.01 - 1 / 96)
+    assert levels[-1] == pytest.approx(0.01 + 1 / 96)
+
+
+def test_trip_level_in_each_pass():
+    # c5 heavy by 0.5 lsb of the lower group: the first pass balances with the lower
+    # group driven up, the exchanged pass with it driven down, each pass moved by the error
+    values = couplings(c5=0.03 * (1 + 0.5 / 32))
+    runs = trim.comparisons(VREF, BOTH)
+    found = {kind: trim.trip_level(values, runs, decide(values, runs, 0.0), kind, 1.8, VREF) * 32
+             for kind in trim.PASSES}
+    assert found["first"] == pytest.approx(0.5, abs=trim.coarse_step_lsb() / 2)
+    assert found["second"] == pytest.approx(0.5, abs=trim.coarse_step_lsb() / 2)
+    # an error moves the two passes' trips apart by twice its size, in its own sign
+    for error_lsb in (0.5, -0.5):
+        error = error_lsb * VREF / 1024
+        moved = {kind: trim.trip_level(values, runs, decide(values, runs, error), kind, 1.8, VREF)
+                 * 32 for kind in trim.PASSES}
+        apart = 2 * error / (0.03 * VREF) * 32
+        assert moved["second"] - moved["first"] == pytest.approx(apart, abs=trim.coarse_step_lsb())
+        assert (moved["second"] - moved["first"]) * error_lsb > 0
+
+
+def test_fine_stage_resolves_a_known_error():
+    values = couplings()
+    coarse = trim.comparisons(VREF, BOTH)
+    for error in (0.13e-3, -0.21e-3):
+        decisions = decide(values, coarse, error)
+        trips = {kind: trim.trip_level(values, coarse, decisions, kind, 1.8, VREF)
+                 for kind in trim.PASSES}
+        fine = trim.fine_comparisons(VREF, trips)
+        fine_step = 2 * trim.coarse_step_lsb() / (trim.FINE_STEPS - 1) * VREF / 32 * 0.03
+        for kind in trim.PASSES:
+            found = trim.pass_offset(values, fine, decide(values, fine, error), kind, 1.8, VREF)
+            assert found == pytest.approx(error, abs=fine_step / 2 + 1e-12)
 
 
 SETTINGS = {"corner": "tt", "seed": "1", "header": "h", "netlist": "n", "vdd": 1.8, "vref": VREF}
