@@ -8,7 +8,8 @@ rreference vref_source vref 2
 creference vref 0 100n
 
 xbias ibias vdd_bias 0 bias
-xpreamp vref vref 0 0 0 outp outn ibias vdd_preamp 0 preamp
+* rst high keeps the held reference on vref
+xpreamp vref vref vdd_preamp 0 0 outp outn ibias vdd_preamp 0 preamp
 
 .control
 set num_threads=1

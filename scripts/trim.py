@@ -187,11 +187,19 @@ def noise_deck(settings):
                 f"xnoise_{name} noise_top vref 0 {az} {cal} {name}_outp {name}_outn"
                 " noise_ibias vdd 0 preamp",
                 f"xnoise_{name}_latch {name}_outn {name}_outp 0 {name}_cmp vdd 0 latch",
+                # The held reference sits at vref as sampled and is quiet while
+                # the preamp amplifies. The short gives it that operating point.
+                f"rheld_{name} vref xnoise_{name}.vref_held 1e-3",
             ]
+    # rst high on a preamp of its own: the hold switch's kT/C on the held reference
     lines += [
+        "xnoise_sample vref vref vdd 0 0 sample_outp sample_outn noise_ibias vdd 0 preamp",
         ".control",
         "set num_threads=1",
         "option klu=0",
+        "noise v(xnoise_sample.vref_held) vnoise dec 20 50k 10g 1",
+        "set held = $&onoise_total",
+        "echo \"held_noise $held\"",
     ]
     # gain at 100 kHz, well below the band-limited pole and above the coupling high-pass
     for mode in CAL_NODE:
@@ -199,10 +207,18 @@ def noise_deck(settings):
             "ac lin 1 100k 100k",
             f"let gain = abs(v({mode}_open_outp, {mode}_open_outn))",
             f"echo \"{mode}_gain $&gain\"",
+            "set gain = $&gain",
             f"noise v({mode}_open_outp, {mode}_open_outn) vnoise dec 20 50k 10g 1",
             f"echo \"{mode}_output_noise $&onoise_total\"",
             f"noise v({mode}_closed_outp, {mode}_closed_outn) vnoise dec 20 50k 10g 1",
-            f"echo \"{mode}_stored_noise $&onoise_total\"",
+        ]
+        # In conversion az falls before rst, so the held reference's sample stays
+        # in every decision and is stored with the clamps' noise. In calibration
+        # rst falls first and the clamps store it with the offset.
+        held = "$gain * $held" if mode == "conversion" else "0"
+        lines += [
+            f"let stored = sqrt(onoise_total^2 + ({held})^2)",
+            f"echo \"{mode}_stored_noise $&stored\"",
         ]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -224,7 +240,7 @@ def parse(text, expected_reads):
     """Couplings, decisions and preamp figures echoed by the two decks."""
     couplings, decisions = {}, {}
     names = [f"{mode}_{figure}" for mode in CAL_NODE for figure in PREAMP_FIGURES]
-    measured = dict.fromkeys(names + ["top_capacitance"])
+    measured = dict.fromkeys(names + ["top_capacitance", "held_noise"])
     for line in text.splitlines():
         fields = line.split()
         if len(fields) == 3 and fields[0] == "coupling":
@@ -316,6 +332,7 @@ def main():
     # search sees noise_uv, taken with cal high.
     print(f"noise_uv = {noise['calibration'] * 1e6:.2f}")
     print(f"noise_conversion_uv = {noise['conversion'] * 1e6:.2f}")
+    print(f"held_reference_uv = {measured['held_noise'] * 1e6:.2f}")
     print(f"cpu_s = {time.process_time() - started + measure.child_cpu_seconds():.1f}")
 
 

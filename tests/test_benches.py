@@ -87,6 +87,7 @@ def test_noise_deck_ties_az_and_cal_to_rails():
     assert [instances[f"xnoise_{name}"][4:6] for name in
             ("calibration_open", "calibration_closed", "conversion_open", "conversion_closed")] == \
         [["0", "vdd"], ["vdd", "vdd"], ["0", "0"], ["vdd", "0"]]
+    assert instances["xnoise_sample"][3:6] == ["vdd", "0", "0"]
 
 
 def echoed_figures(runs):
@@ -94,7 +95,7 @@ def echoed_figures(runs):
     lines += [f"decision {index} 1.8" for index in range(runs)]
     for mode in trim.CAL_NODE:
         lines += [f"{mode}_gain 10.5", f"{mode}_output_noise 6e-4", f"{mode}_stored_noise 3e-4"]
-    return lines + ["top_capacitance 2.2e-11"]
+    return lines + ["top_capacitance 2.2e-11", "held_noise 3e-5"]
 
 
 def test_parse_reads_both_noise_modes():

@@ -24,9 +24,9 @@ T {40/0.5, 8 fingers, near weak inversion for gm/I} 60 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=Mref L=0.5 W=40 nf=8 mult=1 ad=5.8 pd=42.32 as=7.25 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 -30 0 1 {name=l14 sig_type=std_logic lab=drain_p}
 C {devices/lab_pin.sym} 270 30 0 1 {name=l15 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 230 0 0 0 {name=l16 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 230 0 0 0 {name=l16 sig_type=std_logic lab=vref_held}
 C {devices/lab_pin.sym} 270 0 0 1 {name=l17 sig_type=std_logic lab=vss}
-T {as Mtop} 310 35 0 0 0.2 0.2 {}
+T {as Mtop, gate on the held reference} 310 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 200 0 0 {name=Mtail L=2 W=48 nf=24 mult=1 ad=6.96 pd=54.96 as=7.54 ps=59.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 140 170 0 1 {name=l18 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 140 230 0 1 {name=l19 sig_type=std_logic lab=vss}
@@ -308,3 +308,26 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 5600 500 0 0 {name=Ccal_in model=cap_mim_m3_1 
 C {devices/lab_pin.sym} 5600 470 0 1 {name=la39 sig_type=std_logic lab=cal_slow}
 C {devices/lab_pin.sym} 5600 530 0 1 {name=la40 sig_type=std_logic lab=vss}
 T {53 fF, a 0.3 ns edge into the first stage, which then neither overshoots nor passes on the kit buffer's overshoot} 5640 535 0 0 0.2 0.2 {}
+T {held reference} 6000 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6100 -300 0 0 {name=Mhold L=0.18 W=12 nf=2 mult=1 ad=1.74 pd=12.58 as=3.48 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6120 -330 0 1 {name=lh0 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 6120 -270 0 1 {name=lh1 sig_type=std_logic lab=vref_held}
+C {devices/lab_pin.sym} 6080 -300 0 0 {name=lh2 sig_type=std_logic lab=rst_b}
+C {devices/lab_pin.sym} 6120 -300 0 1 {name=lh3 sig_type=std_logic lab=vdd}
+T {12/0.18, 2 fingers, Mreset scaled to Chold, so both inputs take the same step as rst falls} 6160 -265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6100 -50 0 0 {name=Mhold_dummy L=0.18 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6120 -80 0 1 {name=lh4 sig_type=std_logic lab=vref_held}
+C {devices/lab_pin.sym} 6120 -20 0 1 {name=lh5 sig_type=std_logic lab=vref_held}
+C {devices/lab_pin.sym} 6080 -50 0 0 {name=lh6 sig_type=std_logic lab=rst_late}
+C {devices/lab_pin.sym} 6120 -50 0 1 {name=lh7 sig_type=std_logic lab=vdd}
+T {half of Mhold, shorted, as Mreset_dummy} 6160 -15 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6400 -300 0 0 {name=Chold model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 6400 -330 0 1 {name=lh8 sig_type=std_logic lab=vref_held}
+C {devices/lab_pin.sym} 6400 -270 0 1 {name=lh9 sig_type=std_logic lab=vss}
+T {5.0 pF, a fifth of the top plate, leaves 27 to 31 uV of kT/C at 85 C} 6440 -265 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6400 -50 0 0 {name=Cwire_vref_held m=1 value=5f}
+C {devices/lab_pin.sym} 6400 -80 0 1 {name=lh10 sig_type=std_logic lab=vref_held}
+C {devices/lab_pin.sym} 6400 -20 0 1 {name=lh11 sig_type=std_logic lab=vss}
+T {wire estimate} 6440 -15 0 0 0.2 0.2 {}
+T {The reference gate holds vref as sampled with the top plate, so the pin's recovery after} 6000 100 0 0 0.2 0.2 {}
+T {a plate switches reaches the comparison only through the share of the array at vref.} 6000 125 0 0 0.2 0.2 {}
