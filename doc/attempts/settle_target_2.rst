@@ -14,13 +14,13 @@ The gate of Mref moves from vref to a new internal net, vref_held. A 50 x 50 um
 MIM (Chold, 5.0 pF, about a fifth of the top plate) holds it, and a 12/0.18
 PMOS (Mhold) on rst_b samples vref onto it. A shorted 6/0.18 PMOS on rst_late
 (Mhold_dummy) takes back the switch's channel charge. Mhold and its dummy are
-Mreset and Mreset_dummy scaled by the ratio of Chold to the top plate, so both
-inputs take about the same step when rst falls. The hold therefore opens with
+Mreset and Mreset_dummy scaled by the ratio of Chold to the top plate, so that
+both inputs take about the same step when rst falls. The hold therefore opens with
 the top plate's reset, at r4 in conversion and at r0 in a calibration
 comparison, and top and the held reference sample vref at the same instant.
 During the trials the comparison sees the pin's recovery only through the
 share of the array on vref, a quarter at the b8 trial when b9 clears, instead
-of the remaining three quarters. The preamp's ports are unchanged.
+of the other three quarters. The preamp's ports are unchanged.
 
 In conversion az falls before rst, so the kT/C left on vref_held stays in every
 decision. In a calibration comparison rst falls before az, so the clamps store
@@ -151,8 +151,7 @@ the preamp.
 The bench's transition clears b9, so only a quarter of the array sits at vref.
 A copy of the ss_hot deck with the input at 768.3 LSB and b9 kept, where three
 quarters sit at vref, read 0.0163 LSB with the held reference and 0.0045 LSB
-with attempt 1. The pin's dip is smaller there (37 uV), because top rises
-and C9 returns charge to the pin.
+with attempt 1. The pin's dip is smaller there (37 uV against 103 uV).
 
 Outcome
 -------
