@@ -53,18 +53,19 @@ C {devices/lab_pin.sym} 650 -230 0 1 {name=l30 sig_type=std_logic lab=drain_n}
 C {devices/lab_pin.sym} 650 -170 0 1 {name=l31 sig_type=std_logic lab=vss}
 T {as Cband_p} 690 -165 0 0 0.2 0.2 {}
 T {calibration band limit} 1600 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -200 0 0 {name=Mcal_p L=0.15 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -200 0 0 {name=Mcal_p L=0.35 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -230 0 1 {name=l92 sig_type=std_logic lab=band_p}
 C {devices/lab_pin.sym} 1720 -170 0 1 {name=l93 sig_type=std_logic lab=drain_p}
 C {devices/lab_pin.sym} 1680 -200 0 0 {name=l94 sig_type=std_logic lab=cal_b}
 C {devices/lab_pin.sym} 1720 -200 0 1 {name=l95 sig_type=std_logic lab=vdd}
-T {8/0.15, 2 fingers, shared drain on the preamp side. PMOS as the drains sit near 1.2 V.} 1760 -165 0 0 0.2 0.2 {}
-T {Wider lowers the calibration noise a little, but every 4 um adds 0.5 % to tau in conversion.} 1760 -140 0 0 0.2 0.2 {}
+T {8/0.35 low threshold, 2 fingers, shared drain on the preamp side. A standard PMOS, |vth| about 1.05 V at ss_cold} 1760 -165 0 0 0.2 0.2 {}
+T {against 0.99 V of drive from drains near 1 V, ran in weak inversion and spread the calibration noise from 51 to 63 uV.} 1760 -152 0 0 0.2 0.2 {}
+T {Wider lowers the calibration noise a little, but every 4 um adds 0.5 % to tau in conversion.} 1760 -127 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -200 0 0 {name=Ccal_p model=cap_mim_m3_1 W=34.6 L=34.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -230 0 1 {name=l96 sig_type=std_logic lab=band_p}
 C {devices/lab_pin.sym} 2100 -170 0 1 {name=l97 sig_type=std_logic lab=vss}
 T {2.42 pF, keeps tau with the 30 kohm loads: 54 ns at ff_hot and 82 ns at ss_cold with the cal current on, 5 tau in 430 of the 453 ns before the fire} 2140 -165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=Mcal_n L=0.15 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=Mcal_n L=0.35 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -30 0 1 {name=l98 sig_type=std_logic lab=band_n}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l99 sig_type=std_logic lab=drain_n}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l100 sig_type=std_logic lab=cal_b}
