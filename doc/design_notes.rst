@@ -55,14 +55,20 @@ Cells
        boosted gate rises, and a keeper holds the cascode source at vdd while
        tracking.
    * - preamp
-     - NMOS pair 40/0.5 (8 fingers) near weak inversion with a 30/2 tail that
-       mirrors the bias diode fifteen times (29.5 uA at tt), res_high_po loads
-       of about 40 kohm (gain 11), 220 fF band-limit MIMs to vss, 700 fF
-       coupling MIMs with minimum PMOS clamps to vref, and a 60/0.18 PMOS reset
-       switch on the top plate with a shorted 30/0.18 dummy that turns on just
-       after the switch opens. While cal is high a switched 60/2 tail adds
-       60 uA, two 30/2 PMOS feeds return 30 uA to each drain, and 30 x 30 um
-       MIMs (1.82 pF) band-limit each drain (calibration gain 23 at ff_hot).
+     - NMOS pair 40/0.5 (8 fingers) near weak inversion with a 48/2 tail that
+       mirrors the bias diode 24 times (about 47 uA at tt), res_high_po loads
+       of about 30 kohm (gain 11 to 12 in conversion), 220 fF band-limit MIMs
+       to vss, 700 fF coupling MIMs with minimum PMOS clamps to vref, and a
+       60/0.18 PMOS reset switch on the top plate with a shorted 30/0.18 dummy
+       that turns on just after the switch opens. The reference gate sits on
+       a 5.0 pF MIM (vref_held) that a 12/0.18 PMOS, with its shorted 6/0.18
+       dummy, samples from vref together with the top plate, so the reference
+       pin's recovery after a plate switches reaches the comparison only
+       through the share of the array at vref. While cal is high a switched
+       60/2 tail adds 60 uA, two 30/2 PMOS feeds return about 25 uA to each
+       drain, and 34.6 x 34.6 um MIMs (2.42 pF) band-limit each drain through
+       low-threshold 8/0.35 switches (calibration gain 20 to 24). rst, az and
+       cal arrive through 5 kohm and 53 fF filters.
    * - latch
      - StrongARM with a 32/0.5 input pair (16 um2 of gate for offset), 16/0.5
        cross-coupled NMOS, 1/0.5 cross-coupled PMOS and a weak 1/0.5 tail
@@ -1040,6 +1046,23 @@ Design failures
        few millivolts was decided by the solver's tolerance.
      - The staircase decks run at reltol 1e-4: a single trip between the same
        two steps, the same at 1e-5; 24 against 18 CPU s for that deck.
+   * - The settle residue at ss_hot stayed at 0.065 LSB with a 48 uA preamp
+       tail, against the design target of 0.05 LSB.
+     - After the b8 pull-up the reference pin recovers through its 2 ohm and
+       100 nF with a 200 ns time constant and was still 68 uV low at r7. The
+       preamp's reference gate on vref saw all of it, while the top plate
+       saw only the quarter of the array at vref.
+     - The reference gate holds vref on a 5.0 pF MIM sampled with the top
+       plate: 0.012 LSB or less at the four corners (settle_target attempt 2
+       in doc/attempts).
+   * - In the spec run at 5307b98 the calibration noise of ss_cold sample 11
+       read 63.1 uV against the row's 60 uV, the others 50.6 to 58.7 uV.
+     - The preamp's 8/0.15 band-limit switches, standard PMOS between drains
+       near 1 V and their capacitors, had about 1.05 V of threshold at
+       ss_cold against 0.99 V of drive. In weak inversion their resistance
+       followed the threshold's mismatch and widened the noise bandwidth.
+     - Low-threshold 8/0.35 switches: 46.3 to 46.7 uV at ss_cold over 30
+       samples (msb_residual_target attempt 3 in doc/attempts).
    * - ngspice took over 9 minutes to read the controller's netlist, and
        290 CPU s for the operating point with both nodes of every latch set.
      - Without ngbehavior=hsa ngspice parses the kit's cell netlists slowly.
