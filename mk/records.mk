@@ -5,7 +5,7 @@ CROSSING_BENCHES := boot_track cdac_check trimsw_track dacdrv_settle preamp_gain
 	bias_current settle
 
 .PHONY: crossings converter-mismatch converter-saturation converter-duty power-up power-up-early \
-	model-temperature converter-sine
+	model-temperature converter-sine converter-fast-cold
 
 # shortest bench of each block at the crossings; failures are listed, not fatal
 crossings: netlists layout
@@ -49,3 +49,9 @@ model-temperature: netlists rtl layout
 converter-sine: netlists rtl layout
 	CUPCAL_SINE_COUNT=64 signoff sim signoff/cupcal.toml converter --corner tt \
 		--out $(RECORD_BUILD)/converter_sine
+
+# the device rule at the fast, cold crossing, once with each integration method
+converter-fast-cold: netlists rtl layout
+	@for method in trap gear; do \
+		CUPCAL_METHOD=$$method signoff sim $(RECORDS) converter --corner ff_cold \
+			--out $(RECORD_BUILD)/converter_ff_cold_$$method || exit 1; done

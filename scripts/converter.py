@@ -31,6 +31,7 @@ SINE_AMPLITUDE = 0.499
 STRESS_FROM_NS = FIRST_EDGE_NS + 2 * PERIOD_NS
 STRESSED = {cell: None for cell in ("boot", "dacdrv", "trimsw", "halfdrv", "preamp", "latch", "bias")}
 PLATES = [f"b{bit}" for bit in range(5)] + ["bd"]
+METHODS = ("trap", "gear")
 TRIMMED_PLATES = [f"b{bit}" for bit in range(5, 10)]
 
 
@@ -43,7 +44,10 @@ def options():
         "ramp_ns": 1000.0 * float(os.environ.get("CUPCAL_RAMP_US", "0")),
         "release_v": float(os.environ.get("CUPCAL_RELEASE_V", "0")),
         "sine_count": int(os.environ.get("CUPCAL_SINE_COUNT", "0")),
+        "method": os.environ.get("CUPCAL_METHOD", "trap"),
     }
+    if chosen["method"] not in METHODS:
+        raise ValueError(f"integration method '{chosen['method']}' is neither trap nor gear")
     if not 0.45 <= chosen["duty"] <= 0.55:
         raise ValueError(f"clock duty {chosen['duty']} outside 45 to 55 %")
     if any(not 0 <= code < 1024 for code in chosen["codes"]):
@@ -115,7 +119,7 @@ def input_schedule(samples, vref, codes=CODES):
 
 
 def deck(settings, cosim, points, stop_ns, window, saved=(), duty=DUTY, ramp_ns=0.0,
-         release=RELEASE_NS):
+         release=RELEASE_NS, method="trap"):
     vdd, vref = settings["vdd"], settings["vref"]
     high_ns = PERIOD_NS * duty
     if ramp_ns > 0:
@@ -170,6 +174,7 @@ def deck(settings, cosim, points, stop_ns, window, saved=(), duty=DUTY, ramp_ns=
         "",
         # klu is about a tenth faster here, and the deck runs no .noise
         ".options klu",
+        f".options method={method}",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
@@ -279,7 +284,8 @@ def main():
         deck_path = os.path.join(folder, "converter.cir")
         with open(deck_path, "w") as handle:
             handle.write(deck(settings, cosim, points, stop_ns, window, saved_nodes(stressed),
-                              chosen["duty"], chosen["ramp_ns"], release))
+                              chosen["duty"], chosen["ramp_ns"], release, chosen["method"]))
+        print(f"integration method: {chosen['method']}")
 
         text = spice.run(deck_path, os.path.join(folder, "converter.log"),
                          timeout=3000 + 60 * len(codes_wanted), stall=STALL_SECONDS)

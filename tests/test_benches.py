@@ -158,6 +158,23 @@ def test_recorded_run_options(monkeypatch):
         monkeypatch.delenv(name)
 
 
+def test_integration_method(monkeypatch):
+    settings = {"vdd": 1.89, "vref": VREF, "corner": "ff_cold", "header": "header.spice",
+                "netlist": "cells.spice", "root": "."}
+    monkeypatch.delenv("CUPCAL_METHOD", raising=False)
+    assert converter.options()["method"] == "trap"
+    for method in ("trap", "gear"):
+        monkeypatch.setenv("CUPCAL_METHOD", method)
+        chosen = converter.options()
+        text = converter.deck(settings, "ctrl_cosim.vvp", [(0.0, 0.6)], 1000.0, (100.0, 900.0),
+                              method=chosen["method"])
+        assert [line for line in text.splitlines() if "method" in line] == [f".options method={method}"]
+    for garbled in ("Gear", "euler", ""):
+        monkeypatch.setenv("CUPCAL_METHOD", garbled)
+        with pytest.raises(ValueError, match=f"'{garbled}'"):
+            converter.options()
+
+
 def test_frame_input_steps_on_each_track_fall():
     points = frame.input_steps([9006.81, 14006.81, 19006.81], [0.003, 1.197])
     assert points == [(0.0, 0.003), (9006.81, 0.003), (9007.81, 1.197),
