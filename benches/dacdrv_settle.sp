@@ -49,6 +49,14 @@ Xdrv_b1 lower en b1 vref vdd_bank vss dacdrv size=1
 Xdrv_b0 lower en b0 vref vdd_bank vss dacdrv size=1
 Xdrv_bd lower en bd vref vdd_bank vss dacdrv size=1
 
+* plate ballast as in core
+Xballast_d bd vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1
+Xballast_0 b0 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1
+Xballast_1 b1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1
+Xballast_2 b2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1
+Xballast_3 b3 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1
+Xballast_4 b4 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1
+
 * trim switches at mid-scale, only the 64-unit element enabled
 Xtrim9_6 b9 t9_6 high vdd_bank vss trimsw
 Xtrim9_5 b9 t9_5 low vdd_bank vss trimsw
@@ -99,6 +107,8 @@ Xbias ibias vdd vss bias
 .save v(xdrv_b9.en_slow) v(xdrv_b9.d_slow) v(xdrv_b9.enb) v(xdrv_b9.gp) v(xdrv_b9.stack_p) v(xdrv_b9.weak_stack) v(xdrv_b9.gn) v(xdrv_b9.gw) v(xdrv_b9.gs)
 .save v(xdrv_b8.en_slow) v(xdrv_b8.d_slow) v(xdrv_b8.enb) v(xdrv_b8.gp) v(xdrv_b8.stack_p) v(xdrv_b8.weak_stack) v(xdrv_b8.gn) v(xdrv_b8.gw) v(xdrv_b8.gs)
 .save v(xdrv_b5.en_slow) v(xdrv_b5.d_slow) v(xdrv_b5.enb) v(xdrv_b5.gp) v(xdrv_b5.stack_p) v(xdrv_b5.weak_stack) v(xdrv_b5.gn) v(xdrv_b5.gw) v(xdrv_b5.gs)
+.save v(xdrv_b0.en_slow) v(xdrv_b0.d_slow) v(xdrv_b0.enb) v(xdrv_b0.gp) v(xdrv_b0.stack_p) v(xdrv_b0.weak_stack) v(xdrv_b0.gn) v(xdrv_b0.gw) v(xdrv_b0.gs)
+.save v(xdrv_bd.en_slow) v(xdrv_bd.d_slow) v(xdrv_bd.enb) v(xdrv_bd.gp) v(xdrv_bd.stack_p) v(xdrv_bd.weak_stack) v(xdrv_bd.gn) v(xdrv_bd.gw) v(xdrv_bd.gs)
 
 .control
 tran 0.1n 9000n 0 0.5n
@@ -157,7 +167,7 @@ meas tran trial_untrimmed_v min untrimmed from=8000n to=9000n
 meas tran trial_trimmed_v min trimmed from=8000n to=9000n
 meas tran top_max_v max v(top) from=100n to=9000n
 
-* largest |Vgs|, |Vgd| and |Vds| of every device in the b9, b8 and b5 drivers, and |Vgb| while it is off,
+* largest |Vgs|, |Vgd| and |Vds| of every device in the b9, b8, b5, b0 and dummy drivers, and |Vgb| while it is off,
 * that is while neither Vgs nor Vgd turns it on by 0.5 V
 * each device is six words: name, polarity (1 nmos, -1 pmos), drain, gate, source, bulk,
 * taken from the netlist of dacdrv, so the list must change with the cell
@@ -224,6 +234,44 @@ foreach word
 + xdrv_b5.m11 -1 b5 xdrv_b5.gp vref vdd_bank
 + xdrv_b5.m12 1 b5 xdrv_b5.gw vss vss
 + xdrv_b5.m19 1 b5 xdrv_b5.gs vss vss
++ xdrv_b0.m1 -1 xdrv_b0.enb xdrv_b0.en_slow vdd_bank vdd_bank
++ xdrv_b0.m2 1 xdrv_b0.enb xdrv_b0.en_slow vss vss
++ xdrv_b0.m3 -1 xdrv_b0.gp xdrv_b0.d_slow vdd_bank vdd_bank
++ xdrv_b0.m4 -1 xdrv_b0.gp xdrv_b0.en_slow vdd_bank vdd_bank
++ xdrv_b0.m5 1 xdrv_b0.gp xdrv_b0.d_slow xdrv_b0.stack_p vss
++ xdrv_b0.m6 1 xdrv_b0.stack_p xdrv_b0.en_slow vss vss
++ xdrv_b0.m7 -1 xdrv_b0.weak_stack xdrv_b0.d_slow vdd_bank vdd_bank
++ xdrv_b0.m8 -1 xdrv_b0.gn xdrv_b0.enb xdrv_b0.weak_stack vdd_bank
++ xdrv_b0.m9 1 xdrv_b0.gn xdrv_b0.d_slow vss vss
++ xdrv_b0.m10 1 xdrv_b0.gn xdrv_b0.enb vss vss
++ xdrv_b0.m13 -1 xdrv_b0.gw vss xdrv_b0.gn vdd_bank
++ xdrv_b0.m14 1 xdrv_b0.gw xdrv_b0.d_slow vss vss
++ xdrv_b0.m16 1 xdrv_b0.gw xdrv_b0.enb vss vss
++ xdrv_b0.m15 -1 xdrv_b0.gs vss xdrv_b0.gn vdd_bank
++ xdrv_b0.m17 1 xdrv_b0.gs xdrv_b0.d_slow vss vss
++ xdrv_b0.m18 1 xdrv_b0.gs xdrv_b0.enb vss vss
++ xdrv_b0.m11 -1 b0 xdrv_b0.gp vref vdd_bank
++ xdrv_b0.m12 1 b0 xdrv_b0.gw vss vss
++ xdrv_b0.m19 1 b0 xdrv_b0.gs vss vss
++ xdrv_bd.m1 -1 xdrv_bd.enb xdrv_bd.en_slow vdd_bank vdd_bank
++ xdrv_bd.m2 1 xdrv_bd.enb xdrv_bd.en_slow vss vss
++ xdrv_bd.m3 -1 xdrv_bd.gp xdrv_bd.d_slow vdd_bank vdd_bank
++ xdrv_bd.m4 -1 xdrv_bd.gp xdrv_bd.en_slow vdd_bank vdd_bank
++ xdrv_bd.m5 1 xdrv_bd.gp xdrv_bd.d_slow xdrv_bd.stack_p vss
++ xdrv_bd.m6 1 xdrv_bd.stack_p xdrv_bd.en_slow vss vss
++ xdrv_bd.m7 -1 xdrv_bd.weak_stack xdrv_bd.d_slow vdd_bank vdd_bank
++ xdrv_bd.m8 -1 xdrv_bd.gn xdrv_bd.enb xdrv_bd.weak_stack vdd_bank
++ xdrv_bd.m9 1 xdrv_bd.gn xdrv_bd.d_slow vss vss
++ xdrv_bd.m10 1 xdrv_bd.gn xdrv_bd.enb vss vss
++ xdrv_bd.m13 -1 xdrv_bd.gw vss xdrv_bd.gn vdd_bank
++ xdrv_bd.m14 1 xdrv_bd.gw xdrv_bd.d_slow vss vss
++ xdrv_bd.m16 1 xdrv_bd.gw xdrv_bd.enb vss vss
++ xdrv_bd.m15 -1 xdrv_bd.gs vss xdrv_bd.gn vdd_bank
++ xdrv_bd.m17 1 xdrv_bd.gs xdrv_bd.d_slow vss vss
++ xdrv_bd.m18 1 xdrv_bd.gs xdrv_bd.enb vss vss
++ xdrv_bd.m11 -1 bd xdrv_bd.gp vref vdd_bank
++ xdrv_bd.m12 1 bd xdrv_bd.gw vss vss
++ xdrv_bd.m19 1 bd xdrv_bd.gs vss vss
   let field = field + 1
   if field = 1
     set name = $word

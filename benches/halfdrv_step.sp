@@ -40,7 +40,7 @@ Xpreamp top vref rst az cal outp outn ibias vdd vss preamp
 Xbias ibias vdd vss bias
 
 .options reltol=1e-6 vntol=1e-8 abstol=1e-14
-.save v(top) v(bh) v(bm) v(dh) v(trims) v(vdd) v(vref) v(vss) v(xhalf.dh_b)
+.save v(top) v(bh) v(bm) v(dh) v(trims) v(vdd) v(vref) v(vss) v(xhalf.dh_b) v(xhalf.dh_slow)
 
 .control
 tran 0.1n 5000n 0 1n
@@ -81,8 +81,8 @@ let device_peak_v = 0
 set worst = none
 let field = 0
 foreach word
-+ xhalf.m1 -1 xhalf.dh_b dh vdd vdd
-+ xhalf.m2 1 xhalf.dh_b dh vss vss
++ xhalf.m1 -1 xhalf.dh_b xhalf.dh_slow vdd vdd
++ xhalf.m2 1 xhalf.dh_b xhalf.dh_slow vss vss
 + xhalf.m3 1 bm xhalf.dh_b vss vss
 + xhalf.m4 -1 bh xhalf.dh_b vref vdd
 + xhalf.m5 1 bh xhalf.dh_b vss vss

@@ -64,6 +64,16 @@ xdrv1 d1 en b1 vref vdd vss dacdrv size=1
 xdrv0 d0 en b0 vref vdd vss dacdrv size=1
 xdrvd dd en bd vref vdd vss dacdrv size=1
 
+* plate ballast, 7 x 7 (100 fF) on C0 to C4 and the dummy
+* these light plates landed first, and the falling top plate and their neighbours'
+* wiring then dragged them up to 57 mV below vss at ff_cold
+xballast_d bd vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1
+xballast_0 b0 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1
+xballast_1 b1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1
+xballast_2 b2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1
+xballast_3 b3 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1
+xballast_4 b4 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1
+
 * comparator
 xbias ibias vdd vss bias
 xpre top vref rst az cal outp outn ibias vdd vss preamp

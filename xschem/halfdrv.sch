@@ -14,13 +14,13 @@ T {input inverter} -100 -400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -190 0 0 {name=p7 lab=vdd}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=p8 lab=dh_b}
-C {devices/lab_pin.sym} -20 -160 2 0 {name=p9 lab=dh}
+C {devices/lab_pin.sym} -20 -160 2 0 {name=p9 lab=dh_slow}
 C {devices/lab_pin.sym} 20 -160 0 0 {name=p10 lab=vdd}
 T {raises dh_b into the ramp capacitor in about 1 ns} 40 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=p11 lab=dh_b}
 C {devices/lab_pin.sym} 20 -10 0 0 {name=p12 lab=vss}
-C {devices/lab_pin.sym} -20 -40 2 0 {name=p13 lab=dh}
+C {devices/lab_pin.sym} -20 -40 2 0 {name=p13 lab=dh_slow}
 C {devices/lab_pin.sym} 20 -40 0 0 {name=p14 lab=vss}
 T {min, lowers dh_b in 0.5 to 1 ns} 40 -20 0 0 0.2 0.2 {}
 T {bm switch} 300 -400 0 0 0.25 0.25 {}
@@ -62,3 +62,13 @@ C {devices/lab_pin.sym} 600 230 0 0 {name=p32 lab=vss}
 T {M5 has the lower threshold of the two nfets on dh_b. When dh rises it holds bh at vss until M3 is off,} -100 400 0 0 0.25 0.25 {}
 T {so no charge leaves bm while bh rises. When dh falls it pulls bh down before M3 closes, so bm follows} -100 425 0 0 0.25 0.25 {}
 T {bh back to vss and is not dragged below it.} -100 450 0 0 0.25 0.25 {}
+T {dh input filter} 1100 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 100 0 0 {name=Rdh_in L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 70 0 1 {name=la0 sig_type=std_logic lab=dh}
+C {devices/lab_pin.sym} 1100 130 0 1 {name=la1 sig_type=std_logic lab=dh_slow}
+C {devices/lab_pin.sym} 1080 100 0 0 {name=la2 sig_type=std_logic lab=vss}
+T {about 5 kohm} 1140 135 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 100 0 0 {name=Cdh_in model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 70 0 1 {name=la3 sig_type=std_logic lab=dh_slow}
+C {devices/lab_pin.sym} 1300 130 0 1 {name=la4 sig_type=std_logic lab=vss}
+T {53 fF, the inverter no longer sees the kit buffer's overshoot on dh} 1340 135 0 0 0.2 0.2 {}
