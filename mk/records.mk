@@ -50,8 +50,9 @@ converter-sine: netlists rtl layout
 	CUPCAL_SINE_COUNT=64 signoff sim signoff/cupcal.toml converter --corner tt \
 		--out $(RECORD_BUILD)/converter_sine
 
-# the device rule at the fast, cold crossing, once with each integration method
+# the device rule at the fast, cold crossing, once with each integration method;
+# --samples 0 keeps the mismatch row of the same bench from running three more decks
 converter-fast-cold: netlists rtl layout
 	@for method in trap gear; do \
-		CUPCAL_METHOD=$$method signoff sim $(RECORDS) converter --corner ff_cold \
+		CUPCAL_METHOD=$$method signoff sim $(RECORDS) converter --corner ff_cold --samples 0 \
 			--out $(RECORD_BUILD)/converter_ff_cold_$$method || exit 1; done
