@@ -62,7 +62,11 @@ Runs
 Converter bench at commit bb4ae99: ``signoff sim signoff/cupcal.toml converter
 --corner ff_hot``, with ``CUPCAL_METHOD=gear`` for the second column, and
 ``CUPCAL_METHOD=METHOD signoff sim benches/records.toml converter --corner
-ff_cold`` (``make converter-fast-cold``).
+ff_cold``. The two ff_cold runs were started by hand in parallel, before
+``--samples 0`` was added to ``make converter-fast-cold``, and the three
+mismatch samples that each also started were stopped, so only their nominal
+decks finished. cpu_s is each deck's own, with other simulations sharing the
+machine.
 
 .. list-table::
    :header-rows: 1
