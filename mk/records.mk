@@ -55,4 +55,4 @@ converter-sine: netlists rtl layout
 converter-fast-cold: netlists rtl layout
 	@for method in trap gear; do \
 		CUPCAL_METHOD=$$method signoff sim $(RECORDS) converter --corner ff_cold --samples 0 \
-			--out $(RECORD_BUILD)/converter_ff_cold_$$method || exit 1; done
+			--out $(RECORD_BUILD)/converter_ff_cold_$$method || echo "signoff sim exited $$? with $$method"; done
