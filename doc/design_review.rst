@@ -277,7 +277,9 @@ the part of the work that brings it, and signoff/pending holds the item.
        noise from other corners.
      - serious
      - ss_hot is a fourth corner of every configuration, and the settle
-       residue is brought to 0.05 LSB there.
+       residue is brought to 0.05 LSB there. A 48 uA preamp tail reached
+       0.065 LSB, and the rest was the reference pin's recovery, so the
+       preamp's reference gate holds vref as sampled with the top plate.
      - every row at ss_hot; settle_residue at the four corners.
    * - R25
      - The model samples without lag, while the sampling switches' time
@@ -303,7 +305,8 @@ the part of the work that brings it, and signoff/pending holds the item.
        finer, and a row on each capacitor's residual for the two sets of
        words.
      - Not built yet (signoff/pending, model_calibration_words): the model's
-       revision.
+       revision. On C5 the pass errors now come from a coarse and a fine
+       staircase at 0.074 LSB a step (tests/test_benches.py).
    * - R28
      - A parameter file missing noise, offsets, residue or trims ran the model
        as ideal with exit 0.
