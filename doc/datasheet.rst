@@ -165,63 +165,63 @@ recorded run named below the table.
      - 0
      - 0
      - 1
-     - transistors, CI at 02ea189
+     - transistors, CI at 87bd67c
    * - MSB residual after calibration, worst of 30 samples (LSB)
-     - 0.208
-     - 0.161
-     - 0.140
-     - 0.160
+     - 0.146
+     - 0.137
+     - 0.134
+     - 0.136
      - 0.25
-     - trim bench, CI at 02ea189
+     - trim bench, CI at 87bd67c
    * - Trim range either way, least sample (LSB)
-     - 7.01
-     - 7.64
-     - 5.61
-     - 7.64
+     - 7.16
+     - 7.57
+     - 5.51
+     - 7.00
      - 3 or more
-     - trim bench, CI at 02ea189
+     - trim bench, CI at 87bd67c
    * - Trim step, worst sample (LSB)
      - 0.143
      - 0.153
      - 0.133
      - 0.153
      - 0.25
-     - trim bench, CI at 02ea189
+     - trim bench, CI at 87bd67c
    * - DNL, worst of 10 samples (LSB)
-     - 0.313
-     - 0.250
-     - 0.235
-     - 0.266
+     - 0.234
+     - 0.203
+     - 0.188
+     - 0.234
      - 0.6
-     - model, CI at 02ea189
+     - model, CI at 87bd67c
    * - INL, worst of 10 samples (LSB)
-     - 0.247
-     - 0.198
+     - 0.205
+     - 0.183
+     - 0.216
      - 0.202
-     - 0.221
      - 1
-     - model, CI at 02ea189
+     - model, CI at 87bd67c
    * - SNDR at 99.85 kHz, full scale, least sample (dB)
-     - 61.35
+     - 61.33
      - 61.47
+     - 61.19
      - 61.20
-     - 61.21
      - 58 or more
-     - model, CI at 02ea189
+     - model, CI at 87bd67c
    * - SFDR at 99.85 kHz, least sample (dB)
-     - 80.03
-     - 81.45
-     - 79.89
-     - 82.18
+     - 81.37
+     - 82.46
+     - 82.98
+     - 82.72
      - 70 (stretch)
-     - model, CI at 02ea189
+     - model, CI at 87bd67c
    * - Comparator noise the calibration sees (uV rms)
-     - 51.1
-     - 52.9
-     - 56.6
-     - 53.0
+     - 50.7
+     - 46.7
+     - 57.0
+     - 52.7
      - 60
-     - .noise estimate, trim bench, CI at 02ea189
+     - .noise estimate, trim bench, CI at 87bd67c
    * - Comparator noise in conversion, latch included (uV rms)
      - 98.6
      - 85.7
@@ -230,40 +230,47 @@ recorded run named below the table.
      - 
      - .noise estimate, preamp_noise bench on the repaired latch
    * - Analog core current while converting (uA)
-     - 38.4
-     - 32.9
-     - 46.7
-     - 33.3
+     - 52.9
+     - 45.3
+     - 64.0
+     - 45.8
      - 
-     - transistors, CI at 02ea189
+     - transistors, CI at 87bd67c
    * - Supply current with controller and buffers (uA)
-     - 43.96
+     - 58.97
      - 
      - 
      - 
      - 80 at tt
-     - transistors and the controller's netlist, CI at 02ea189
+     - transistors and the controller's netlist, CI at 87bd67c
    * - Reference current while converting (uA)
-     - 6.94
-     - 8.03
-     - 5.97
-     - 8.06
+     - 7.39
+     - 8.48
+     - 6.35
+     - 8.53
      - 
-     - transistors, CI at 02ea189
+     - transistors, CI at 87bd67c
    * - Model against transistor codes at four DC points (LSB)
      - 0
      - 0
      - 0
      - 0
      - 1
-     - converter bench, CI at 02ea189
+     - converter bench, CI at 87bd67c
    * - Largest device voltage, every MOS of every cell (V)
-     - 1.856
-     - 1.837
-     - 1.949
-     - 1.805
+     - 1.820
+     - 1.739
+     - 1.914
+     - 1.748
      - 1.95
-     - transistors, CI at 02ea189
+     - transistors, CI at 87bd67c
+   * - Settle residue at the fire, b9 to b8 at 55 % duty (LSB)
+     - 0.012
+     - 0.006
+     - 0.011
+     - 0.002
+     - 0.1
+     - settle bench, CI at 87bd67c
 
 The linearity rows run at the four corners with ten mismatch samples each.
 Every calibration there runs on the model, whose words differ from the
@@ -277,10 +284,12 @@ Reference and input
 Each frame the input source moves the whole array from vref to vin, about
 21.6 pF at tt, so the input charge per conversion is about 21.6 pF times
 (1.2 V - vin): 26 pC at 0 V, none at 1.2 V. The charge flows back into the
-source, which sinks 2.79 uA on average at tt over the converter bench's four
-conversions (3.25 uA at ss_cold, 2.37 uA at ff_hot, 3.26 uA at ss_hot). The
-reference supplies the same precharge and the trial plates, 6.94 uA at tt
-(8.03 uA at ss_cold, 5.97 uA at ff_hot, 8.06 uA at ss_hot), CI at 02ea189.
+source, which sinks 2.88 uA on average at tt over the converter bench's four
+conversions (3.35 uA at ss_cold, 2.45 uA at ff_hot, 3.36 uA at ss_hot). The
+reference supplies the same precharge and the trial plates, 7.39 uA at tt
+(8.48 uA at ss_cold, 6.35 uA at ff_hot, 8.53 uA at ss_hot), CI at 87bd67c.
+The preamp's reference gate draws no current from vref between samples, and
+its 5 pF hold is recharged at each reset.
 
 Recorded runs
 -------------

@@ -335,8 +335,9 @@ Whole converter
 The converter bench runs reset, calibration and four DC conversions at code
 centres on transistors, on the extracted DAC, with the controller's RTL in
 d_cosim and kit buffers between it and the core. Figures from the full
-``signoff run signoff/cupcal.toml`` that CI made at commit 02ea189, with the
-repaired latch and the half-step element.
+``signoff run signoff/cupcal.toml`` that CI made in a fresh clone at commit
+87bd67c, with the preamp's 48 uA tail and held reference, the drivers' input
+filters and the plate ballast.
 
 .. list-table::
    :header-rows: 1
@@ -356,59 +357,58 @@ repaired latch and the half-step element.
      - 59, 60, 60, 60, 60
      - 60, 58, 57, 56, 56
      - 66, 66, 66, 66, 66
-     - 65, 60, 58, 57, 56
+     - 61, 59, 57, 56, 56
    * - model's words C9 to C5
-     - 58, 59, 60, 60, 60
-     - 60, 58, 57, 56, 56
-     - 76, 71, 68, 67, 67
-     - 74, 65, 60, 58, 57
+     - 74, 67, 64, 62, 61
+     - 54, 55, 55, 55, 55
+     - 74, 70, 68, 67, 67
+     - 54, 55, 55, 55, 55
    * - idd_analog_ua
-     - 38.39
-     - 32.90
-     - 46.72
-     - 33.25
+     - 52.87
+     - 45.32
+     - 63.97
+     - 45.78
    * - device_peak_v (limit 1.95)
-     - 1.856, xdrv1.xm11 (gd)
-     - 1.837, xboot.xm20 (ds)
-     - 1.949, xboot.xm11 (ds)
-     - 1.805, xboot.xm18 (gs)
-   * - latch's worst device
-     - 1.822
-     - 1.737
-     - 1.908
-     - 1.732
+     - 1.820, xlatch.xmpre_drive_n (ds)
+     - 1.739, xboot.xm11 (ds)
+     - 1.914, xlatch.xmset_inv_n (gs)
+     - 1.748, xpre.xmreset_dummy (gs)
+   * - worst in boot, dacdrv, trimsw, preamp, halfdrv
+     - 1.816, 1.816, 1.815, 1.812, 1.806
+     - 1.739, 1.726, 1.730, 1.737, 1.717
+     - 1.905, 1.904, 1.907, 1.901, 1.895
+     - 1.734, 1.723, 1.723, 1.748, 1.716
    * - plate_min_v (limit -0.3)
-     - -0.056
-     - -0.094
-     - -0.046
-     - -0.042
+     - -0.011
+     - -0.011
+     - -0.014
+     - -0.011
    * - trimmed_plate_min_v (limit -0.06)
-     - -0.019
-     - -0.028
-     - -0.022
-     - -0.023
+     - -0.012
+     - -0.016
+     - -0.013
+     - -0.010
    * - cpu_s
-     - 1402 (550 in the controller's netlist)
-     - 957
-     - 923
-     - 905
+     - 1171 (559 in the controller's netlist)
+     - 769
+     - 747
+     - 747
 
-With the rounding search every word at ff_hot is 66, where the truncating
-search of the first release gave 58, 62, 64, 65 and 66 for C9 to C5: each pass
-stopped below balance, and every capacitor above inherited its sum's shortfall.
-The latch's slow internal edges about doubled the converter's CPU time at the
-corners (442 s at ff_hot in the same bench before the latch repair, with every cell's nodes saved).
+At commit 02ea189, before the preamp and driver changes, device_peak_v read
+1.856, 1.837, 1.949 and 1.805 V and idd_analog_ua 38.4 uA at tt. The words at
+ff_hot are 66 for all five capacitors, where the truncating search of the
+first release gave 58, 62, 64, 65 and 66.
 
 idd_analog_ua is the analog core alone, from vdd, averaged over the four
-conversions. The kit buffers run from a supply of their own and the
-controller's current is not simulated yet. The CPU times were taken with the
+conversions. The kit buffers run from a supply of their own, and the
+controller's current comes from its netlist at tt (idd_ctrl_ua). The CPU times were taken with the
 whole of CI sharing the 8 cores; the run at tt alone took 286 s on this
 machine before the preamp's swing limit (commit baed4a8) and 417 s after it,
 with every preamp and latch node saved.
 
 Device voltages and plates are taken from two clock cycles after the start,
 when the controller's reset has driven every plate and the top plate to vref.
-The waveforms of these runs and of the same runs at commit efa257e were read
+The waveforms of the converter runs at commits 02ea189 and efa257e were read
 with every plate, the top plate and every node of boot, the drivers, the trim
 switches and the reset switch saved. What they show:
 
@@ -433,6 +433,39 @@ switches and the reset switch saved. What they show:
 - Every plate settles to its input by the sampling instant at every corner,
   and the top plate stays within 1.19 to 1.21 V when the input steps by full
   scale as track falls (frame bench).
+
+On this revision the waveforms read were those of the settle deck at tt,
+ss_cold, ff_hot and ss_hot (reference pin, vref_held, top plate, preamp drains
+and tail, boot's boosted gate, plates), and of the converter at ff_hot and at
+ff, 1.89 V, -20 C with the plates, the drivers and halfdrv saved. The
+converter's waveforms at ss_cold and ss_hot were not read again.
+
+- After the b8 pull-up the reference pin dips 103 uV at ss_hot and is still
+  68 uV low at r7. The top plate, which sees it through the quarter of the
+  array at vref, is 8 uV from its settled value there. With the reference
+  gate on vref the comparison saw 58.6 uV (0.053 LSB); with the held
+  reference it sees -10.8 uV. vref_held sits 1.9 mV high during the b9
+  trial, through the reference device's gate charge while the pair is
+  unbalanced, and returns as the pair balances.
+- vref_held rises 2.5 mV (ss_cold), 3.2 mV (ff_hot) and 1.9 mV (ss_hot)
+  above vref in the saturating b9 trial and is back within 9 to 13 uV of its
+  sample at r7, 12 to 16 uV below vref once settled (the hold switch's
+  pedestal, a fixed offset of about 0.01 LSB in every decision).
+- In that trial the conducting drain falls to 0.56 V at ss_cold and ss_hot
+  and 0.62 V at ff_hot, with the tail at 0.43 to 0.52 V, so the input device
+  leaves saturation for a few nanoseconds under the swing limit; the outputs
+  are within 0.012 LSB of their settled value at r7 at every corner.
+- The boosted gate of the sampling switches holds 1.83 V at ss_cold and
+  ss_hot and 1.98 V at ff_hot while tracking 0.3 V, and the plates land with
+  b5 no lower than -8 mV and b0 no lower than -5 mV.
+- At ff_hot, on the enable edge of the code-972 conversion, every plate falls
+  from 1.14 V while C9 rises, and the one-unit plates land about 0.9 ns after
+  the edge. The top plate and the DAC's wiring kept pulling them down while
+  only the weak pull-down held them, to -0.028 V on bd, with its pull-up's
+  gate at vdd (1.919 V gate to drain). The 100 fF ballast on bd and b0 to b4
+  takes that charge: -0.014 V and 1.904 V.
+- The kit buffer's output on dh rises 26 mV above vdd for about 0.1 ns at
+  the start of each falling edge; halfdrv now takes dh through a filter.
 
 Frame and settling
 ------------------
@@ -460,11 +493,11 @@ Calibration on the drawn DAC
 ----------------------------
 
 The trim bench measures every net's coupling to the top plate on the extracted
-DAC, the comparator's residual error in each pass by a staircase through the
-five-cycle sequence with cal high, and its noise from .noise (an estimate),
-then runs the controller's own search in Icarus on those numbers with seeded
-noise. Figures from the full signoff run of CI at commit 02ea189, 30 mismatch
-samples a corner, with the half-step element.
+DAC, the comparator's residual error in each pass by a coarse and a fine
+staircase through the five-cycle sequence with cal high, and its noise from
+.noise (an estimate), then runs the controller's own search in Icarus on those
+numbers with seeded noise. Figures from the full signoff run of CI at commit
+87bd67c, 30 mismatch samples a corner, with the half-step element.
 
 .. list-table::
    :header-rows: 1
@@ -477,10 +510,10 @@ samples a corner, with the half-step element.
      - ss_hot
      - Limit
    * - msb_error_lsb, worst
-     - 0.208
-     - 0.161
-     - 0.140
-     - 0.160
+     - 0.146
+     - 0.137
+     - 0.134
+     - 0.136
      - 0.25 (design target 0.15)
    * - msb_error_raw_lsb, range
      - 1.26 to 1.43
@@ -489,10 +522,10 @@ samples a corner, with the half-step element.
      - 3.47 to 3.64
      - reported
    * - range_lsb, least
-     - 7.01
-     - 7.64
-     - 5.61
-     - 7.64
+     - 7.16
+     - 7.57
+     - 5.51
+     - 7.00
      - 3
    * - step_lsb, worst
      - 0.143
@@ -501,11 +534,23 @@ samples a corner, with the half-step element.
      - 0.153
      - 0.25
    * - noise_uv, the noise the search sees
-     - 50.6 to 51.1
-     - 47.9 to 52.9
-     - 56.2 to 56.6
-     - 52.1 to 53.0
+     - 50.3 to 50.7
+     - 46.3 to 46.7
+     - 56.7 to 57.0
+     - 52.3 to 52.7
      - 60 at 85 C
+   * - cpu_s a sample
+     - 37 to 54
+     - 35 to 48
+     - 35 to 54
+     - 35 to 49
+     - budget 15
+
+The three attempts on the design target are recorded in doc/attempts
+(msb_residual_target_1 to 3): the half-step element, the fine staircase, and
+low-threshold band-limit switches that stopped the calibration noise spreading
+with mismatch at ss_cold. At commit 02ea189, with the element alone, the worst
+residual was 0.208, 0.161, 0.140 and 0.160 LSB.
 
 The first release read 0.150, 0.191 and 0.217 LSB at tt, ss_cold and ff_hot
 with the truncating search (CI at 23736ed).
@@ -706,12 +751,35 @@ draw more.
 Recorded runs
 -------------
 
+The first rows were run on commit 87bd67c, the cells of this revision. The
+rows after them come from the earlier commits they name.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 70
 
    * - Command
      - Result
+   * - ``make converter-fast-cold`` (ff, 1.89 V, -20 C, res and cap low,
+       nominal, trapezoidal and gear integration)
+     - codes 51, 358, 665 and 972 and trim words 66 for all five capacitors
+       with either method. device_peak_v 1.909 V with trap (the latch's
+       cross-coupled NMOS, gate to bulk while off) and 1.912 V with gear (the
+       latch's precharge driver, drain to source); boot 1.907, trim switches
+       1.908, drivers 1.905, preamp 1.903 and halfdrv 1.896 V with both.
+       plate_min_v -0.011 V, trimmed_plate_min_v -0.013 V. idd_analog_ua
+       62.1 uA. 896 CPU s with trap, 1095 with gear.
+   * - ``make converter-mismatch`` (tt, nominal and mismatch samples 1 to 3,
+       inputs 0.5, 100.5 and 1023.5 LSB)
+     - codes 0, 100 and 1023 on transistors and in the model in all four
+       runs. device_peak_v 1.821 V. Trim words C9 to C5 59, 60, 60, 60, 60
+       (nominal) and 70, 65, 63, 61, 61 (sample 1). In samples 2 and 3 the
+       supply-current check stopped the bench before the transistor words
+       were printed: the controller's netlist, run with the sample's
+       mismatch, drove d6 (sample 2) and d3 (sample 3) high for 6 and 8 of
+       its output samples where the RTL holds them low. The cause was not
+       examined (signoff/pending, ctrl_netlist_mismatch). 1194 and 1233 CPU s
+       for the nominal run and sample 1.
    * - ``make crossings``
      - Run for boot_track, cdac_check, trimsw_track, preamp_gain,
        latch_resolve and bias_current at the four crossings. preamp_gain gave

@@ -6,7 +6,10 @@ chip. The input spans 0 to 1.2 V against a 1.2 V reference from the bench, so
 one LSB is 1.17 mV, and the supply is 1.71 to 1.89 V from -20 to 85 C.
 
 The converter samples the input on the bottom plates of a binary MIM capacitor
-DAC (cap_mim_m3_1) while the shared top plate is held at vref. The five most
+DAC (cap_mim_m3_1) while the shared top plate is held at vref. The preamp
+compares the top plate with a copy of vref sampled at the same instant, so
+the reference pin's recovery after a plate switches reaches the comparison
+only through the plates that sit at vref. The five most
 significant capacitors (C5 to C9) are drawn eight LSB short, and each has a
 7-bit binary trim array in parallel with a step of about 0.125 LSB. At every
 power-up a foreground self-calibration trims C5, then C6, up to C9 against the
@@ -23,7 +26,7 @@ rather than below it. The controller then keeps the five words and converts.
 vin ---[boot: 11 bootstrapped NMOS]--+          +---+-------+       +----+----+
                                      b9..b0,bd  | preamp    |  outp | latch   |  cmp
 vref --[dacdrv x11, tri-state]-------+--[cdac]--top  + OOS  +------>+ StrongARM+-------+
-             |                        |   trims | ref = vref       outn + SR     |       |
+             |                        |   trims | vref held        outn + SR     |       |
           en, d[9:0], dd        [trimsw x35]    +-----------+       +---------+       |
                                      |   ibias from [bias]                              |
                                  trim[34:0]                                             |
@@ -35,58 +38,52 @@ clk, rst_n -------------------------> [cupcal_ctrl]  <--------------------------
 ## Results
 
 The figures below come from the full `signoff run signoff/cupcal.toml` that
-`.ci/run` made in a fresh clone at commit 02ea189 (about 63 minutes for the
-whole of CI on 8 cores). The whole-converter, frame, settle and trim
-figures are simulated with the DAC extracted from its layout and every other
-cell from its schematic (xschem netlists with junction areas and estimated wire
-loads). The trim rows hold 30 mismatch samples and the linearity rows 10 at
-each corner. Limits are the specification's, and the last rows are the
-project's own.
+`.ci/run` made in a fresh clone at commit 87bd67c (85 minutes for the whole
+of CI on 8 cores, which recorded runs shared; spec 2363 s, faults 2404 s). The
+whole-converter, frame, settle and trim figures are simulated with the DAC
+extracted from its layout and every other cell from its schematic (xschem
+netlists with junction areas and estimated wire loads). The trim rows hold 30
+mismatch samples and the linearity rows 10 at each corner. Limits are the
+specification's, and the last rows are the project's own.
 
 | Row (limit) | tt | ss_cold | ff_hot | ss_hot | Status |
 |---|---|---|---|---|---|
 | convert_typical, worst \|code - ideal\| (1 LSB) | 0 | | | | met |
 | convert_corners, worst \|code - ideal\| (1 LSB) | 0 | 0 | 0 | 0 | met |
-| msb_error after calibration, worst sample (0.25 LSB) | 0.208 | 0.161 | 0.140 | 0.160 | met |
+| msb_error after calibration, worst sample (0.25 LSB) | 0.146 | 0.137 | 0.134 | 0.136 | met |
 | msb_error_before_trim, worst sample (reported) | 1.43 | 3.64 | 0.88 | 3.64 | stretch |
-| trim_range, least sample (3 LSB) | 7.01 | 7.64 | 5.61 | 7.64 | met |
+| trim_range, least sample (3 LSB) | 7.16 | 7.57 | 5.51 | 7.00 | met |
 | trim_step, worst sample (0.25 LSB) | 0.143 | 0.153 | 0.133 | 0.153 | met |
-| supply_current, analog core, buffers and controller netlist (80 uA) | 43.96 | | | | met |
+| supply_current, analog core, buffers and controller netlist (80 uA) | 58.97 | | | | met |
 | model_agreement, worst \|model - transistor code\| (1 LSB) | 0 | 0 | 0 | 0 | met |
-| dnl, model, worst of 10 samples (0.6 LSB) | 0.313 | 0.250 | 0.235 | 0.266 | met |
-| inl, model, worst of 10 samples (1 LSB) | 0.247 | 0.198 | 0.202 | 0.221 | met |
-| sndr at 99.85 kHz, model, least of 10 samples (58 dB) | 61.35 | 61.47 | 61.20 | 61.21 | met |
-| sfdr at 99.85 kHz, model, least of 10 samples (70 dB) | 80.03 | 81.45 | 79.89 | 82.18 | stretch, met |
+| dnl, model, worst of 10 samples (0.6 LSB) | 0.234 | 0.203 | 0.188 | 0.234 | met |
+| inl, model, worst of 10 samples (1 LSB) | 0.205 | 0.183 | 0.216 | 0.202 | met |
+| sndr at 99.85 kHz, model, least of 10 samples (58 dB) | 61.33 | 61.47 | 61.19 | 61.20 | met |
+| sfdr at 99.85 kHz, model, least of 10 samples (70 dB) | 81.37 | 82.46 | 82.98 | 82.72 | stretch, met |
 | logic_bench failures, logic_reset unknown outputs (0, 0) | 0, 0 | | | | met |
 | flow_route, slack_slow, slack_fast (0, 0 ns, 0 ns) | 0, 0.701, 0.155 | | | | met |
 | track_step, code against the held value (1 LSB) | 0 | 0 | 0 | 0 | met |
-| settle_residue at 55 % duty (0.1 LSB) | 0.045 | 0.054 | 0.036 | 0.096 | met |
-| calibration_noise, the noise the search sees, estimate from .noise (60 uV) | 51.1 | 52.9 | 56.6 | 53.0 | met |
-| device_peak, every MOS of every cell (1.95 V) | 1.856 | 1.837 | 1.949 | 1.805 | met |
-| plate_min (-0.3 V) | -0.056 | -0.094 | -0.046 | -0.042 | met |
-| trimmed_plate_min (-0.06 V) | -0.019 | -0.028 | -0.022 | -0.023 | met |
+| settle_residue at 55 % duty (0.1 LSB) | 0.012 | 0.006 | 0.011 | 0.002 | met |
+| calibration_noise, the noise the search sees, estimate from .noise (60 uV) | 50.7 | 46.7 | 57.0 | 52.7 | met |
+| device_peak, every MOS of every cell (1.95 V) | 1.820 | 1.739 | 1.914 | 1.748 | met |
+| plate_min (-0.3 V) | -0.011 | -0.011 | -0.014 | -0.011 | met |
+| trimmed_plate_min (-0.06 V) | -0.012 | -0.016 | -0.013 | -0.010 | met |
 
 The converter bench converts 51.5, 358.5, 665.5 and 972.5 LSB after calibration
-and read 51, 358, 665 and 972 at every corner. The analog core draws 38.4 uA at
-tt (32.9 uA at ss_cold, 46.7 uA at ff_hot, 33.3 uA at ss_hot) averaged over the
+and read 51, 358, 665 and 972 at every corner. The analog core draws 52.9 uA at
+tt (45.3 uA at ss_cold, 64.0 uA at ff_hot, 45.8 uA at ss_hot) averaged over the
 four conversions; at tt the kit buffers and the controller's synthesised
-netlist over one frame (5.38 uA) bring idd_ua to 43.96 uA. The transistor trim
+netlist over one frame (5.38 uA) bring idd_ua to 58.97 uA. The transistor trim
 words for C9 to C5 are 59, 60, 60, 60, 60 at tt, 60, 58, 57, 56, 56 at
-ss_cold, 66 for all five at ff_hot and 65, 60, 58, 57, 56 at ss_hot; the
-truncating search of the first release gave 58 to 66 at ff_hot, its bias
-building up along the chain. The converter bench took 957, 923 and 905 CPU
-seconds at ss_cold, ff_hot and ss_hot and 1402 at tt with the controller's
-netlist. The worst device of each cell at ff_hot is 1.949 V in boot, 1.945 V in
-the drivers, 1.931 V in the trim switches, 1.920 V in the preamp, 1.917 V in
-halfdrv, 1.908 V in the latch and 0.66 V in the bias cell. device_peak meets
-its row at every corner but misses the plan's design target of 1.91 V at
-ff_hot, and the settle residue at ss_hot misses the target of 0.05 LSB; both
-are listed in signoff/pending. The planted C3 short was not judged in that
-run: in one of its 40 linearity runs the comparator staircase read a decision
-against its neighbour at the trip and the bench stopped, so `signoff run
-signoff/cupcal.toml` ended SIGNOFF FAIL there; the item is now listed in
-signoff/pending, which makes the verdict SIGNOFF OPEN, not a sign-off. The
-skipped-pass controller fault was caught.
+ss_cold, 66 for all five at ff_hot and 61, 59, 57, 56, 56 at ss_hot. The
+converter bench took 769, 747 and 747 CPU seconds at ss_cold, ff_hot and
+ss_hot and 1171 at tt with the controller's netlist. The worst device of each
+cell at ff_hot is 1.914 V in the latch (a set-reset inverter's gate), 1.907 V
+in the trim switches, 1.905 V in boot, 1.904 V in the drivers, 1.901 V in the
+preamp and 1.895 V in halfdrv. The latch misses the plan's design target of
+1.91 V there by 4 mV, which signoff/pending lists; every other cell meets it.
+The settle residue meets the target of 0.05 LSB at every corner, and the worst
+MSB residual the target of 0.15 LSB.
 
 `signoff run signoff/cdac.toml` holds the drawn DAC to zero DRC errors, an LVS
 match, its trim step and the half-step element's ratio (0.500 to 0.501 of a
@@ -94,11 +91,8 @@ trim unit at the four corners). Its planted faults are a missing via, which LVS
 catches, and C7's trim array wired in reverse bit order, which fails trim_step.
 The linearity rows' figures are the model's, on parameters that the bench takes
 from block simulations of the same corner and sample. The model's calibration
-words still differ from the transistors' by up to 10 steps at C9, and its
+words still differ from the transistors' by up to 14 steps at C9, and its
 sampling has no lag; signoff/pending lists these with the other open items.
-The recorded runs in doc/design_notes.rst (mismatch seeds, crossings, duty,
-power-up, sine) were made on the first release's cells and were not repeated
-for this revision.
 
 ## Commands
 
