@@ -31,12 +31,16 @@ Cells
        is low. The input inverter's output dh_b ramps into a 6 x 6 um MIM
        (76 fF), and bh's pull-down is a low-threshold 0.84/0.15 nfet, so when
        dh rises bh stays at vss until the bm switch is off, and no charge
-       leaves bm. The pull-up is a 0.42/1 pfet_01v8_lvt from vref.
+       leaves bm. The pull-up is a 0.42/1 pfet_01v8_lvt from vref. dh arrives
+       through a 5 kohm and 53 fF filter, which keeps the kit buffer's
+       overshoot off the input inverter.
    * - trimsw
      - Low-threshold transmission gate (nfet_01v8_lvt 0.84/0.15, pfet_01v8_lvt
        1.26/0.35 with its n-well on vdd) to the bit plate, an nfet to vss
        when off (0.42 size/0.15, size 8, 4 and 2 for the 64, 32 and 16-unit
-       elements, else 1), and a minimum inverter for the complement.
+       elements, else 1), and a minimum inverter for the complement. The on
+       input arrives through a 5 kohm and 53 fF filter, and 53 fF on the
+       complement turns the park device on over about 1 ns.
    * - dacdrv
      - pfet_01v8_lvt pull-up from vref (W = 2 size, L = 0.35, n-well on vdd)
        and two nfet pull-downs, gated in logic: a weak one (W = 0.75 size,
@@ -44,7 +48,11 @@ Cells
        about 1 to 2 ns, and a strong one (W = 2 size) whose gate charges
        through a 0.42/8 PMOS into an 8 x 8 um MIM in 40 to 100 ns. Rising
        plates lead falling ones at every change. core sets size to 8, 4, 2
-       and 1 for C9, C8, C7 and the rest.
+       and 1 for C9, C8, C7 and the rest. d and en arrive through 5 kohm and
+       53 fF filters, the strong pull-down is three times size, and core puts
+       a 7 x 7 um MIM (100 fF) to vss on bd and b0 to b4, so the light plates
+       land later and the charge coupled into them after landing goes into
+       the ballast rather than below vss.
    * - boot
      - Bootstrap with a 15 x 15 um MIM boost capacitor (0.46 pF) and one NMOS
        switch per bottom-plate net on a common boosted gate, 6, 3, 1.5, 0.75
@@ -53,7 +61,9 @@ Cells
        res_high_po and a 53 fF MIM. A second bottom-plate pull-down, released
        about 2 ns after hold falls, holds the boost capacitor at vss while the
        boosted gate rises, and a keeper holds the cascode source at vdd while
-       tracking.
+       tracking. trk arrives through a 5 kohm and 53 fF filter, and small
+       MIMs on hold, delay4 and the pass gate keep those nodes within the
+       rails.
    * - preamp
      - NMOS pair 40/0.5 (8 fingers) near weak inversion with a 48/2 tail that
        mirrors the bias diode 24 times (about 47 uA at tt), res_high_po loads
