@@ -68,7 +68,7 @@ blocks: netlists layout
 		echo $$bench $$corner; done; done | xargs -P 4 -n 2 sh -c \
 		'signoff sim signoff/cupcal.toml $$0 --corner $$1 --out $(BUILD)/records/blocks/$$0.$$1 \
 			> $(BUILD)/records/blocks/$$0.$$1.log 2>&1 || echo "failed: $$0 at $$1"'
-	@cd $(BUILD)/records/blocks && grep -H " = " *.log
+	@cd $(BUILD)/records/blocks && head -qn 1 *.log
 
 core-ramp: netlists
 	for corner in tt ss_cold; do signoff sim signoff/cupcal.toml core_ramp --corner $$corner; done

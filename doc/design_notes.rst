@@ -779,6 +779,27 @@ rows after them come from the earlier commits they name.
        1.908, drivers 1.905, preamp 1.903 and halfdrv 1.896 V with both.
        plate_min_v -0.011 V, trimmed_plate_min_v -0.013 V. idd_analog_ua
        62.1 uA. 896 CPU s with trap, 1095 with gear.
+   * - ``make blocks`` (every block bench and preamp_noise at tt, ss_cold,
+       ff_hot and ss_hot)
+     - All 56 runs finished. preamp_gain 12.45, 12.90, 11.62 and 11.11 (tau
+       7.9, 9.6, 6.5 and 10.2 ns); comparator_offset 0.021, -0.049, 0.056 and
+       -0.033 LSB; latch_resolve 7.7, 10.3, 6.1 and 11.3 ns;
+       comparator_conversion with no decision error and idd_ua 51.1, 43.5,
+       61.0 and 43.9; preamp_recovery 0.005 to 0.008 LSB; preamp_noise
+       (estimates from .noise) 103.3, 89.3, 122.4 and 113.1 uV in conversion
+       with the latch's 12 to 21 uV and the held reference's 22.7 to 30.8 uV,
+       48.0, 44.0, 53.9 and 50.1 uV in calibration; preamp_reset tau 7.6,
+       18.5, 4.3 and 7.3 ns; bias_current 2.00, 1.65, 2.43 and 1.65 uA with
+       47.2, 39.9, 56.5 and 40.3 uA in the preamp; boot_track tau_max_ns
+       9.4, 15.7, 6.8 and 11.9, device_peak_v 1.816, 1.757, 1.905 and 1.724;
+       trimsw_track tau_max_ns 1.4, 3.7, 0.7 and 2.7; dacdrv_settle
+       settle_error_mv 0.041, 0.048, 0.035 and 0.049, exchange_mv 0.086,
+       0.103, 0.072 and 0.106, plates no lower than -0.015 V and trimmed
+       plates -0.019 V; halfdrv_step 0.445, 0.452, 0.437 and 0.453 of a trim
+       step, device_peak_v 1.806, 1.719, 1.895 and 1.716; cdac_check
+       half_step_ratio 0.500 to 0.501 and trim_step_lsb 0.140, 0.150, 0.130
+       and 0.150, its count check one element off at ff_hot as before;
+       core_ramp 1.8, 3.5, 1.1 and 2.0 mV at the preamp input at az.
    * - ``make converter-mismatch`` (tt, nominal and mismatch samples 1 to 3,
        inputs 0.5, 100.5 and 1023.5 LSB)
      - codes 0, 100 and 1023 on transistors and in the model in all four

@@ -13,7 +13,7 @@ crossings: netlists layout
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim $(RECORDS) $$bench --corner $$corner --out $(RECORD_BUILD)/$$bench.$$corner \
 			> $(RECORD_BUILD)/$$bench.$$corner.log 2>&1 || echo "failed: $$bench at $$corner"; \
-		grep -h " = " $(RECORD_BUILD)/$$bench.$$corner.log | sed "s/^/$$corner $$bench /"; \
+		head -n 1 $(RECORD_BUILD)/$$bench.$$corner.log; \
 	done; done
 
 converter-mismatch: netlists rtl layout
