@@ -592,7 +592,15 @@ staircase. The search in Icarus on that sample's own parameters gives
 errors are set to their mean. The half difference of the two, 0.039 LSB, is a
 quarter of the staircase's 0.158 LSB grid, so this figure is bounded by how
 finely the pass errors are measured, which the bisection of the model's
-parameters refines.
+parameters refines. The fine staircase then took the worst tt residual to
+0.188 LSB, set by the calibration noise, and the low-threshold band-limit
+switches to 0.146 LSB (msb_residual_target attempts 2 and 3).
+
+The element costs two 1 x 1 um trim units and an empty row beside them in the
+DAC's trim block (48,187 um2 for the whole DAC), and halfdrv's five devices,
+its 76 fF MIM and its input filter. It takes no calibration cycle, so start-up
+stays 366 cycles (114 us). The converter bench with it took 1171 CPU s at tt
+and 747 to 769 CPU s at the other corners in CI at 87bd67c.
 
 The ways to average the comparator noise in calibration differ in cost:
 
