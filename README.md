@@ -93,6 +93,10 @@ The linearity rows' figures are the model's, on parameters that the bench takes
 from block simulations of the same corner and sample. The model's calibration
 words still differ from the transistors' by up to 14 steps at C9, and its
 sampling has no lag; signoff/pending lists these with the other open items.
+The recorded runs of this revision (`make blocks`, `converter-fast-cold`,
+`converter-mismatch` and `crossings`) are listed in doc/design_notes.rst with
+their results. At ff, 1.89 V, -20 C the worst device reads 1.909 V with
+trapezoidal and 1.912 V with gear integration.
 
 ## Commands
 
@@ -105,6 +109,8 @@ sampling has no lag; signoff/pending lists these with the other open items.
 | `make layout` | Draws the capacitor DAC from layout/cdac.tcl into build/layout/cdac.gds. |
 | `make doc/cdac_layout.png` | Redraws the layout picture in doc/ from the GDS (scripts/plot_layout.py). |
 | `make latch-stress` | The latch's device-voltage bench at the four corners and at ff, 1.89 V, -20 C, with trapezoidal and gear integration. |
+| `make blocks` | Every block bench and preamp_noise at the four corners, four runs at a time, into build/records/blocks. |
+| `make converter-fast-cold` | The whole converter at ff, 1.89 V, -20 C with res and cap low, once with trapezoidal and once with gear integration. |
 | `make crossings` | The shortest bench of each block at the crossings of the supply, temperature and process ranges (benches/records.toml). |
 | `make converter-mismatch`, `converter-saturation`, `converter-duty`, `power-up`, `power-up-early` | Recorded whole-converter runs: three mismatch seeds, the saturating MSB trial at ss_cold, 55 % clock duty at ss_cold, and a power-up with vdd ramping over 20 us and rst_n released at 1.71 V or at 1.5 V. |
 | `make model-temperature`, `converter-sine` | Recorded runs: the model from -20 to 85 C with the words of a calibration at 27 C, and a full-scale 99.9 kHz sine over 64 conversions on transistors at tt against the model. |
