@@ -787,6 +787,17 @@ rows after them come from the earlier commits they name.
        1.908, drivers 1.905, preamp 1.903 and halfdrv 1.896 V with both.
        plate_min_v -0.011 V, trimmed_plate_min_v -0.013 V. idd_analog_ua
        62.1 uA. 896 CPU s with trap, 1095 with gear.
+   * - ``make crossings`` (ff, 85 C, 1.71 V, low; ss, -20 C, 1.71 V, low;
+       ff, 85 C, 1.89 V, high; ss, 85 C, 1.71 V, high)
+     - All 32 runs finished. preamp_gain 10.30, 12.12, 12.27 and 11.11, the
+       first 3 % above the preamp's budget of 10; settle_residue_lsb 0.0097,
+       0.0079, 0.0138 and 0.0022; boot_track tau_max_ns 6.8 to 11.9 and
+       device_peak_v 1.902 V at most; latch_resolve 7.0 to 11.3 ns;
+       trimsw_track tau_max_ns 2.7 at most; dacdrv_settle settle_error_mv
+       0.049 at most, plates no lower than -0.016 V and trimmed plates
+       -0.019 V; cdac_check half_step_ratio 0.500 to 0.501, its count check
+       one element off at the low-capacitance crossings as at ff_hot;
+       bias_current 1.65 to 2.17 uA with 40.3 to 52.2 uA in the preamp.
    * - ``make blocks`` (every block bench and preamp_noise at tt, ss_cold,
        ff_hot and ss_hot)
      - All 56 runs finished. preamp_gain 12.45, 12.90, 11.62 and 11.11 (tau
