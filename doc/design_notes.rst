@@ -142,7 +142,9 @@ Block bench results
 Every bench below was run once at each corner with the cells of the preamp
 swing limit and the driver's shorter weak-gate limiter (``signoff sim
 signoff/cupcal.toml BENCH --corner CORNER``). All are schematic figures
-except cdac_check and settle, which use the extracted DAC.
+except cdac_check and settle, which use the extracted DAC. The same benches on
+the cells of commit 87bd67c, at the four CI corners, are under Recorded runs
+(``make blocks``).
 
 .. list-table::
    :header-rows: 1
