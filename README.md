@@ -83,7 +83,9 @@ in the trim switches, 1.905 V in boot, 1.904 V in the drivers, 1.901 V in the
 preamp and 1.895 V in halfdrv. The latch misses the plan's design target of
 1.91 V there by 4 mV, which signoff/pending lists; every other cell meets it.
 The settle residue meets the target of 0.05 LSB at every corner, and the worst
-MSB residual the target of 0.15 LSB.
+MSB residual the target of 0.15 LSB. Both planted faults of
+signoff/cupcal.toml were caught: the controller's skipped pass fails
+logic_bench, and C3 drawn one unit short fails dnl at every corner.
 
 `signoff run signoff/cdac.toml` holds the drawn DAC to zero DRC errors, an LVS
 match, its trim step and the half-step element's ratio (0.500 to 0.501 of a
