@@ -39,7 +39,9 @@ clk, rst_n -------------------------> [cupcal_ctrl]  <--------------------------
 
 The figures below come from the full `signoff run signoff/cupcal.toml` that
 `.ci/run` made in a fresh clone at commit 87bd67c (85 minutes for the whole
-of CI on 8 cores, which recorded runs shared; spec 2363 s, faults 2404 s). The
+of CI on 8 cores, which recorded runs shared; spec 2363 s, faults 2404 s). A
+second fresh-clone run at aa9ed0f, which changed only documents, took 4303 s
+with the machine to itself (spec 2181 s, faults 1778 s). The
 whole-converter, frame, settle and trim figures are simulated with the DAC
 extracted from its layout and every other cell from its schematic (xschem
 netlists with junction areas and estimated wire loads). The trim rows hold 30
