@@ -1183,6 +1183,17 @@ Design failures
        followed the threshold's mismatch and widened the noise bandwidth.
      - Low-threshold 8/0.35 switches: 46.3 to 46.7 uV at ss_cold over 30
        samples (msb_residual_target attempt 3 in doc/attempts).
+   * - With the preamp and driver trial merged, the converter at ff_hot read
+       1.919 V in a C0-sized driver (pull-up, gate to drain) and 1.916 V in
+       halfdrv's input inverter.
+     - The one-unit plates landed first, and the falling top plate and the
+       DAC's wiring then pulled bd to -0.028 V through the weak pull-down
+       alone. The kit buffer's output on dh rose 26 mV above vdd at each
+       falling edge.
+     - A 100 fF MIM to vss on bd and b0 to b4 in core, and a 5 kohm, 53 fF
+       filter on dh: 1.904 and 1.895 V (device_target attempt 2). Ballast on
+       bd to b2 alone took b3 to -0.048 V at -20 C, and a smaller ramp
+       capacitor at size 1 took C5 to -0.185 V; both were dropped.
    * - ngspice took over 9 minutes to read the controller's netlist, and
        290 CPU s for the operating point with both nodes of every latch set.
      - Without ngbehavior=hsa ngspice parses the kit's cell netlists slowly.
