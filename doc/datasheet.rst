@@ -257,7 +257,8 @@ recorded run named below the table.
      - 0
      - 1
      - converter bench, CI at 87bd67c
-   * - Largest device voltage, every MOS of every cell (V)
+   * - Largest device voltage, every MOS of every cell, from power-up
+       through calibration and conversion (V)
      - 1.820
      - 1.739
      - 1.914
@@ -271,6 +272,10 @@ recorded run named below the table.
      - 0.002
      - 0.1
      - settle bench, CI at 87bd67c
+
+Asserting rst_n while vdd is up takes the preamp's feed PMOS beyond 1.95 V
+for a few nanoseconds. The calibration that follows and its codes are
+unaffected.
 
 The linearity rows run at the four corners with ten mismatch samples each.
 Every calibration there runs on the model, whose words differ from the

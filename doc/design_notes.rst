@@ -1210,3 +1210,18 @@ Design failures
        multiples of the 0.16 LSB grid, and msb_error reached 0.264 LSB at
        ss_cold sample 17 against 0.191 before, so the staircase keeps its
        nominal place otherwise.
+   * - A reset asserted while vdd is up takes the preamp's feed PMOS pair
+       (Mfeed_n and Mfeed_hold_n, feed_n to vdd) beyond 1.95 V for a few
+       nanoseconds. Seen at tt and ff_hot in a whole-converter run outside
+       the project's benches, with rst_n pulled low for 2 us after three
+       conversions.
+     - The controller's reset raises cal, rst and az together. The falling
+       cal_b couples through Mfeed_switch_n into feed_n while the drains sit
+       low, pulled down by the calibration tail just switched in and by the
+       band-limit capacitors, so feed_n falls below vss before the feed
+       mirror turns on.
+     - None in the circuit. In that run the second calibration stored the
+       same words as the first and the codes were unchanged. The datasheet
+       and README give the device row from power-up through calibration and
+       conversion, since the converter bench holds rst_n low only through
+       the supply ramp.

@@ -365,6 +365,12 @@ the part of the work that brings it, and signoff/pending holds the item.
      - The planted C3 short judged in every linearity run at four corners
        (signoff/cupcal.toml, fault c3_short); the deck's decisions at 1e-3,
        1e-4 and 1e-5 in the design notes.
+   * - R35
+     - Asserting rst_n with vdd up couples the falling cal_b into feed_n while
+       the preamp's drains sit low, so the feed PMOS exceed 1.95 V briefly.
+     - minor
+     - None. The datasheet names the row's conditions.
+     - No bench (signoff/pending, device_reset_vdd_up).
 
 Cases worked through without a fault: the top plate stays between 0.62 and
 1.78 V and the reset PMOS stays off at 1.78 V; the 64 mV forward bias at
